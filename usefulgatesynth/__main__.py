@@ -1,0 +1,8 @@
+# ----------------------------------------------------------------------
+# __main__.py  Entry point for python -m usefulgatesynth
+# ----------------------------------------------------------------------
+import sys
+
+from usefulgatesynth.cli import main
+
+sys.exit(main())
