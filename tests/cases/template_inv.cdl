@@ -1,4 +1,6 @@
-* Two inverters for the netlist parser tests
+* ----------------------------------------------------------------------
+* template_inv.cdl  Two inverters for netlist parser tests
+* ----------------------------------------------------------------------
 
 .SUBCKT sg13g2_inv_1 Y A VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B

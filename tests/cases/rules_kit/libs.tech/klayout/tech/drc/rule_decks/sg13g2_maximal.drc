@@ -1,4 +1,6 @@
-# Cut-down maximal deck for the rule table tests
+# ----------------------------------------------------------------------
+# sg13g2_maximal.drc  Cut-down maximal deck for rule table tests
+# ----------------------------------------------------------------------
 -> do
     Activ.width(0.15.um)
 end.().output("Act.c", "Min. Activ drain/source extension = 0.23")

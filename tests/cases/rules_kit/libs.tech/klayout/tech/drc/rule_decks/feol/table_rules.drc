@@ -1,4 +1,6 @@
-# Cut-down table deck for the rule table tests
+# ----------------------------------------------------------------------
+# table_rules.drc  Cut-down table deck for rule table tests
+# ----------------------------------------------------------------------
 act_a_l1.output('Act.a', "5.5. Act.a : Min. Activ width : #{act_a_value} µm")
 act_b_l1.output('Act.b', "5.5. Act.b : Min. Activ space or notch: #{act_b_value} µm.")
 gat_a_l1.output('Gat.a', "5.8. Gat.a : Min. GatPoly width: #{gat_a_value} µm")
