@@ -26,7 +26,7 @@ RULES = (
     "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f",
     "pSD.c", "pSD.d", "pSD.i", "pSD.j",
     "NW.a", "NW.b", "NW.c", "NW.d", "NW.e", "NW.f",
-    "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d",
+    "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d", "M1.e",
     "V1.a", "V1.b", "V1.c", "V1.c1",
     "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d",
     "LU.a",

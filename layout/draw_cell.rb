@@ -1,0 +1,198 @@
+# ----------------------------------------------------------------------
+# draw_cell.rb  Draws a cell's GDS from its plan
+# ----------------------------------------------------------------------
+# klayout -b -r layout/draw_cell.rb -rd plan=P -rd rules=R -rd template=T -rd out=GDS
+
+require 'json'
+
+def fail_with(message)
+  STDERR.puts("draw_cell: #{message}")
+  exit(2)
+end
+
+%w[plan rules template out].each do |name|
+  fail_with("missing -rd #{name}=...") unless eval("$#{name}")
+end
+
+plan = JSON.parse(File.read($plan))
+rule_table = JSON.parse(File.read($rules))
+template = JSON.parse(File.read($template))
+
+# Every length is taken in integer nanometres
+def nm(value)
+  (value * 1000.0).round
+end
+
+rule = lambda do |name|
+  entry = rule_table['rules'][name]
+  fail_with("rule #{name} is not in the rule table") unless entry
+  nm(entry['value'])
+end
+
+# ======================================================================
+# Rule-derived sizes
+# ======================================================================
+
+gate          = rule.call('Gat.a')
+gate_space    = rule.call('Gat.b')
+contact       = rule.call('Cnt.a')
+activ_encl    = rule.call('Cnt.c')
+poly_encl     = rule.call('Cnt.d')
+contact_gate  = rule.call('Cnt.f')
+activ_space   = rule.call('Act.b')
+m1_width      = rule.call('M1.a')
+m1_endcap     = rule.call('M1.c1')
+m1_encl       = rule.call('M1.c')
+poly_pad      = contact + 2 * poly_encl
+contact_pad_x = contact + 2 * m1_endcap
+contact_pad_y = contact + 2 * m1_encl
+
+pitch = {
+  'contacted'   => gate + 2 * contact_gate + contact,
+  'break'       => gate + 2 * (contact_gate + contact + activ_encl) + activ_space,
+  'uncontacted' => poly_pad + gate_space
+}
+
+# ======================================================================
+# Plan checks
+# ======================================================================
+
+gates = plan['gates'].map { |g| nm(g['x']) }
+kinds = plan['gap_kinds']
+fail_with('plan has no gates') if gates.empty?
+fail_with('gap kinds do not match the gates') unless kinds.size == gates.size + 1
+gates.each_cons(2).with_index do |(left, right), index|
+  kind = kinds[index + 1]
+  need = pitch[kind]
+  fail_with("unknown gap kind #{kind}") unless need
+  if right - left < need
+    fail_with(format('gates %d and %d are %.3f um apart, the %s pitch is %.3f um',
+                     index, index + 1, (right - left) / 1000.0, kind, need / 1000.0))
+  end
+end
+plan['gate_pitches'].each do |kind, value|
+  fail_with("plan pitch #{kind} #{value} differs from the rule table") unless nm(value) == pitch[kind]
+end
+
+# ======================================================================
+# Layout
+# ======================================================================
+
+layout = RBA::Layout.new
+layout.dbu = 0.001
+cell = layout.create_cell(plan['cell'])
+layers = {}
+template['layers'].each do |name, (number, datatype)|
+  layers[name] = layout.layer(number, datatype)
+end
+
+box = lambda do |layer, x0, y0, x1, y1|
+  fail_with("degenerate box on #{layer}") if x1 <= x0 || y1 <= y0
+  cell.shapes(layers[layer]).insert(RBA::Box.new(x0, y0, x1, y1))
+end
+centred = lambda do |layer, x, y, w, h|
+  box.call(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+end
+label = lambda do |layer, text, x, y|
+  size = nm(template['pins']['text_size'])
+  cell.shapes(layers[layer]).insert(RBA::Text.new(text, RBA::Trans.new(x, y), size, 0))
+end
+
+width = nm(plan['width'])
+height = nm(plan['height'])
+site = nm(template['site']['width'])
+fail_with('cell width is not a whole number of sites') unless width % site == 0
+
+# boundary, rails and ties
+box.call(template['boundary']['layer'], 0, 0, width, height)
+rail_half = nm(template['rail']['width']) / 2
+pin_layer = template['pins']['layer']
+text_layer = template['pins']['text']
+[['VSS', nm(template['rail']['vss_y'])], ['VDD', nm(template['rail']['vdd_y'])]].each do |net, y|
+  box.call('Metal1', 0, y - rail_half, width, y + rail_half)
+  box.call(pin_layer, 0, y - rail_half, width, y + rail_half)
+  label.call(text_layer, net, width / 2, y)
+end
+
+ties = template['ties']
+%w[substrate well].each do |kind|
+  low = nm(ties[kind]['activ_y_low'])
+  high = nm(ties[kind]['activ_y_high'])
+  box.call('Activ', 0, low, width, high)
+  x = nm(ties['contact_offset'])
+  while x + contact / 2 <= width
+    centred.call('Cont', x, (low + high) / 2, contact, contact)
+    x += nm(ties['contact_pitch'])
+  end
+end
+tie_psd = template['psd']['tie']
+box.call('pSD', -nm(tie_psd['x_overhang']), nm(tie_psd['y_low']),
+         width + nm(tie_psd['x_overhang']), nm(tie_psd['y_high']))
+
+# wells and implants
+well = template['nwell']
+box.call('NWell', -nm(well['x_overhang']), nm(well['y_low']),
+         width + nm(well['x_overhang']), nm(well['y_high']))
+pmos_psd = template['psd']['pmos']
+box.call('pSD', -nm(pmos_psd['x_overhang']), nm(pmos_psd['y_low']),
+         width + nm(pmos_psd['x_overhang']), nm(pmos_psd['y_high']))
+
+# diffusion
+plan['activ'].each do |item|
+  x0, y0, x1, y1 = item['rect'].map { |v| nm(v) }
+  box.call('Activ', x0, y0, x1, y1)
+end
+
+# gates, straps and poly contacts
+plan['gates'].each do |g|
+  x = nm(g['x'])
+  box.call('GatPoly', x - gate / 2, nm(g['y0']), x + gate / 2, nm(g['y1']))
+end
+plan['poly_straps'].each do |strap|
+  y = nm(strap['y'])
+  box.call('GatPoly', nm(strap['x0']) - gate / 2, y - poly_pad / 2, nm(strap['x1']) + gate / 2, y + poly_pad / 2)
+end
+plan['poly_contacts'].each do |pad|
+  x = nm(pad['x'])
+  y = nm(pad['y'])
+  centred.call('GatPoly', x, y, poly_pad, poly_pad)
+  centred.call('Cont', x, y, contact, contact)
+  centred.call('Metal1', x, y, contact_pad_x, contact_pad_y)
+end
+
+# diffusion contacts
+plan['activ_contacts'].each do |item|
+  x = nm(item['x'])
+  y = nm(item['y'])
+  centred.call('Cont', x, y, contact, contact)
+  centred.call('Metal1', x, y, contact_pad_x, contact_pad_y)
+end
+
+# Metal1 wires as centre lines
+# A rail tooth is as wide as a contact pad but ends flush with it.
+plan['metal1'].each do |wire|
+  across = (wire['width'] == 'contact' ? contact_pad_x : m1_width) / 2
+  along = m1_width / 2
+  ax, ay = wire['from'].map { |v| nm(v) }
+  bx, by = wire['to'].map { |v| nm(v) }
+  half_x = ax == bx ? across : along
+  half_y = ax == bx ? along : across
+  box.call('Metal1', [ax, bx].min - half_x, [ay, by].min - half_y, [ax, bx].max + half_x, [ay, by].max + half_y)
+end
+
+# pins
+plan['pins'].each do |pin|
+  x0, y0, x1, y1 = pin['rect'].map { |v| nm(v) }
+  box.call('Metal1', x0, y0, x1, y1)
+  box.call(pin_layer, x0, y0, x1, y1)
+  label.call(text_layer, pin['net'], (x0 + x1) / 2, (y0 + y1) / 2)
+end
+
+layers.each do |name, index|
+  next if name.end_with?('.text')
+  polygons = RBA::Region.new(cell.shapes(index)).merged.each.map(&:dup)
+  cell.shapes(index).clear
+  polygons.each { |polygon| cell.shapes(index).insert(polygon) }
+end
+
+layout.write($out)

@@ -1,0 +1,640 @@
+# ----------------------------------------------------------------------
+# plan.py  Column geometry, Metal1 routing and pins of a cell
+# ----------------------------------------------------------------------
+import heapq
+import itertools
+import json
+from dataclasses import dataclass, field
+
+import networkx as nx
+
+from usefulgatesynth.errors import UsefulError
+
+RAILS = {"n": "VSS", "p": "VDD"}
+
+
+class RoutingError(UsefulError):
+    """No order of the chooser's list could be routed on Metal1."""
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def um(value):
+    return round(value / 1000.0, 3)
+
+
+# ======================================================================
+# Rule-derived dimensions
+# ======================================================================
+
+@dataclass
+class Dimensions:
+    """Lengths in integer nanometres, all taken from the rule table and template."""
+
+    rules: object
+    template: dict
+    bands: dict
+
+    def __post_init__(self):
+        rule = lambda name: nm(self.rules.value(name))
+        self.grid = nm(self.rules.grid)
+        self.gate = rule("Gat.a")
+        self.gate_space = rule("Gat.b")
+        self.gate_overhang = rule("Gat.c")
+        self.gate_to_activ = rule("Gat.d")
+        self.contact = rule("Cnt.a")
+        self.contact_space = rule("Cnt.b")
+        self.activ_enclosure = rule("Cnt.c")
+        self.poly_enclosure = rule("Cnt.d")
+        self.poly_contact_to_activ = rule("Cnt.e")
+        self.contact_to_gate = rule("Cnt.f")
+        self.activ_space = rule("Act.b")
+        self.activ_extension = rule("Act.c")
+        self.m1_width = rule("M1.a")
+        self.m1_space = rule("M1.b")
+        self.m1_wide_space = rule("M1.e")
+        self.m1_endcap = rule("M1.c1")
+        self.m1_enclosure = rule("M1.c")
+        self.via = rule("V1.a")
+        self.via_enclosure = rule("V1.c")
+        self.psd_enclosure = rule("pSD.c")
+
+        site = self.template["site"]
+        self.site = nm(site["width"])
+        self.height = nm(site["height"])
+        self.rail_half = nm(self.template["rail"]["width"]) // 2
+        self.psd_overhang = nm(self.template["psd"]["pmos"]["x_overhang"])
+        self.band = {side: (nm(low), nm(high)) for side, (low, high) in self.bands.items()}
+
+        # gate centre to diffusion contact centre, and to a strip end
+        self.contact_offset = self.gate // 2 + self.contact_to_gate + self.contact // 2
+        self.strip_end = self.contact_offset + self.contact // 2 + self.activ_enclosure
+        self.poly_pad = self.contact + 2 * self.poly_enclosure
+        self.pitch = {
+            "contacted": 2 * self.contact_offset,
+            "break": 2 * self.strip_end + self.activ_space,
+            "uncontacted": self.poly_pad + self.gate_space,
+        }
+
+        self.track_pitch = self.m1_width + self.m1_space
+        self.contact_pad = (self.contact + 2 * self.m1_endcap, self.contact + 2 * self.m1_enclosure)
+        self.pin_height = max(self.via + 2 * self.via_enclosure, self.contact_pad[1])
+
+        # side margin: half a spacing rule to the boundary, and the pSD enclosure
+        activ_margin = max(self.activ_space // 2 + (self.activ_space % 2),
+                           self.psd_enclosure - self.psd_overhang)
+        self.margin = max(activ_margin + self.contact // 2 + self.activ_enclosure,
+                          self.m1_space // 2 + self.contact_pad[0] // 2)
+        self.margin = self.snap_up(self.margin)
+
+    def snap_up(self, value):
+        return -((-value) // self.grid) * self.grid
+
+    def snap_down(self, value):
+        return (value // self.grid) * self.grid
+
+    def tracks(self):
+        """Horizontal Metal1 tracks, bottom to top, as (name, y)."""
+        # the rails are wide Metal1, so the long outer tracks keep the wide-line space
+        outer_n = self.snap_up(self.rail_half + max(self.m1_space, self.m1_wide_space)
+                               + self.m1_width // 2)
+        row_n = outer_n + self.track_pitch
+        outer_p = self.height - outer_n
+        row_p = outer_p - self.track_pitch
+        low_n, high_n = self.band["n"]
+        low_p, high_p = self.band["p"]
+        pin = self.snap_down((high_n + low_p) // 2)
+        clearance = self.pin_height // 2 + self.m1_space + self.m1_width // 2
+        reach = self.contact // 2 + self.activ_enclosure
+        if row_n - reach < low_n or row_n + reach > high_n:
+            raise UsefulError("the nMOS contact row at %.3f um does not fit the nMOS band" % um(row_n))
+        if row_p - reach < low_p or row_p + reach > high_p:
+            raise UsefulError("the pMOS contact row at %.3f um does not fit the pMOS band" % um(row_p))
+        pad_reach = self.contact // 2 + self.poly_contact_to_activ
+        if pin - pad_reach < high_n or pin + pad_reach > low_p:
+            raise UsefulError("the poly contact track at %.3f um is too close to a band" % um(pin))
+
+        lower = []
+        y = row_n + self.track_pitch
+        while y <= pin - clearance:
+            lower.append(y)
+            y += self.track_pitch
+        upper = []
+        y = row_p - self.track_pitch
+        while y >= pin + clearance:
+            upper.append(y)
+            y -= self.track_pitch
+        tracks = [("outer_n", outer_n), ("row_n", row_n)]
+        tracks += [("inner_n%d" % index, y) for index, y in enumerate(lower)]
+        tracks += [("pin", pin)]
+        tracks += [("inner_p%d" % index, y) for index, y in enumerate(reversed(upper))]
+        tracks += [("row_p", row_p), ("outer_p", outer_p)]
+        return tracks
+
+
+# ======================================================================
+# Columns, gaps and diffusion
+# ======================================================================
+
+def gap_nets(entry):
+    return entry if len(entry) == 2 else [entry[0], entry[0]]
+
+
+def needs_contact(order):
+    """Which gap sides carry a diffusion contact, per network."""
+    result = {}
+    for side in ("n", "p"):
+        count = {}
+        for entry in order["gaps"][side]:
+            for net in set(entry) if len(entry) == 1 else entry:
+                count[net] = count.get(net, 0) + 1
+        flags = []
+        last = len(order["gaps"][side]) - 1
+        for index, entry in enumerate(order["gaps"][side]):
+            sides = []
+            for net in entry:
+                shared = count[net] > 1 or net in ("Y", RAILS[side]) or index in (0, last)
+                sides.append(shared)
+            flags.append(sides)
+        result[side] = flags
+    return result
+
+
+@dataclass
+class Layout:
+    dims: Dimensions
+    order: dict
+    gates: list = field(default_factory=list)
+    gap_kind: list = field(default_factory=list)
+    columns: list = field(default_factory=list)
+    activ: dict = field(default_factory=dict)
+    width: int = 0
+
+
+def place_columns(dims, order):
+    """Gate x positions from the gap kinds, and the routing columns."""
+    ncols = len(order["columns"])
+    contact = needs_contact(order)
+    gaps = order["gaps"]
+    kinds = []
+    for index in range(ncols + 1):
+        broken = any(len(gaps[side][index]) == 2 for side in ("n", "p"))
+        contacted = any(any(contact[side][index]) for side in ("n", "p"))
+        if index in (0, ncols):
+            kinds.append("end")
+        elif broken:
+            kinds.append("break")
+        elif contacted:
+            kinds.append("contacted")
+        else:
+            kinds.append("uncontacted")
+
+    gates = []
+    x = 0
+    for index in range(ncols):
+        if index > 0:
+            x += dims.pitch[kinds[index]]
+        gates.append(x)
+
+    # routing columns: one per gap, two across a break
+    columns = []
+    for index in range(ncols + 1):
+        if index == 0:
+            columns.append({"x": gates[0] - dims.contact_offset, "gap": 0, "part": "end"})
+        elif index == ncols:
+            columns.append({"x": gates[-1] + dims.contact_offset, "gap": index, "part": "end"})
+        elif kinds[index] == "break":
+            columns.append({"x": gates[index - 1] + dims.contact_offset, "gap": index, "part": "left"})
+            columns.append({"x": gates[index] - dims.contact_offset, "gap": index, "part": "right"})
+        else:
+            columns.append({"x": (gates[index - 1] + gates[index]) // 2, "gap": index, "part": "centre"})
+
+    # centre the content on whole sites
+    span = columns[-1]["x"] - columns[0]["x"] + 2 * dims.margin
+    width = -(-span // dims.site) * dims.site
+    shift = dims.snap_down((width - span) // 2) + dims.margin - columns[0]["x"]
+    gates = [x + shift for x in gates]
+    for column in columns:
+        column["x"] += shift
+    return gates, kinds, columns, width, contact
+
+
+def finger_extent(dims, side, finger):
+    """Activ y range of one finger, placed so that it covers its contact row."""
+    tracks = dict(dims.tracks())
+    low, high = dims.band[side]
+    reach = dims.contact // 2 + dims.activ_enclosure
+    if side == "n":
+        row = tracks["row_n"]
+        bottom = low if low + finger >= row + reach else row + reach - finger
+        return bottom, bottom + finger
+    row = tracks["row_p"]
+    top = high if high - finger <= row - reach else row - reach + finger
+    return top - finger, top
+
+
+def activ_rects(dims, order, gates, kinds):
+    """Activ rectangles per network; a wider finger stops short of a narrower gate."""
+    ncols = len(gates)
+    rects = {"n": [], "p": []}
+    for side in ("n", "p"):
+        widths = [nm(order["leaves"][leaf][side]["finger"]) for leaf in order["columns"]]
+        extents = [finger_extent(dims, side, width) for width in widths]
+        for index in range(ncols):
+            low, high = extents[index]
+            left = right = None
+            # left end
+            gap = order["gaps"][side][index]
+            if index == 0 or len(gap) == 2 or kinds[index] == "break" and len(gap) == 2:
+                left = gates[index] - dims.strip_end
+            else:
+                neighbour = widths[index - 1]
+                if widths[index] > neighbour:
+                    left = max(gates[index] - dims.gate // 2 - dims.activ_extension,
+                               gates[index - 1] + dims.gate // 2 + dims.gate_to_activ)
+                    left = min(left, (gates[index - 1] + gates[index]) // 2)
+                else:
+                    left = gates[index - 1]
+            gap = order["gaps"][side][index + 1]
+            if index == ncols - 1 or len(gap) == 2:
+                right = gates[index] + dims.strip_end
+            else:
+                neighbour = widths[index + 1]
+                if widths[index] > neighbour:
+                    right = min(gates[index] + dims.gate // 2 + dims.activ_extension,
+                                gates[index + 1] - dims.gate // 2 - dims.gate_to_activ)
+                    right = max(right, (gates[index] + gates[index + 1]) // 2)
+                else:
+                    right = gates[index + 1]
+            rects[side].append((left, low, right, high))
+    return rects, {
+        side: [finger_extent(dims, side, nm(order["leaves"][leaf][side]["finger"]))
+               for leaf in order["columns"]]
+        for side in ("n", "p")}
+
+
+# ======================================================================
+# Routing grid
+# ======================================================================
+
+class Grid:
+    """Metal1 nodes at routing columns and tracks; one net a node."""
+
+    def __init__(self, columns, tracks):
+        self.columns = columns
+        self.tracks = tracks
+        self.track_index = {name: index for index, (name, _) in enumerate(tracks)}
+        self.graph = nx.Graph()
+        for ci in range(len(columns)):
+            for ti in range(len(tracks)):
+                self.graph.add_node((ci, ti))
+        for ci in range(len(columns)):
+            for ti in range(len(tracks)):
+                if ci + 1 < len(columns):
+                    length = columns[ci + 1]["x"] - columns[ci]["x"]
+                    self.graph.add_edge((ci, ti), (ci + 1, ti), length=length)
+                if ti + 1 < len(tracks):
+                    length = tracks[ti + 1][1] - tracks[ti][1]
+                    self.graph.add_edge((ci, ti), (ci, ti + 1), length=length)
+
+    def column_of(self, gap, part=None):
+        found = [ci for ci, column in enumerate(self.columns)
+                 if column["gap"] == gap and (part is None or column["part"] == part)]
+        return found
+
+    def beside(self, x):
+        """The routing columns either side of a gate at x."""
+        left = max(ci for ci, column in enumerate(self.columns) if column["x"] < x)
+        return left, left + 1
+
+
+@dataclass
+class Net:
+    name: str
+    terminals: list          # each a list of alternative nodes
+    pins: list = field(default_factory=list)   # alternative node pairs; one must be taken
+    nodes: set = field(default_factory=set)
+    edges: set = field(default_factory=set)
+    pin: tuple = None
+
+
+def steiner(grid, net, cost, blocked):
+    """Grow a tree from the first terminal to each other, nearest first."""
+    terminals = [set(t) - blocked for t in net.terminals]
+    if any(not t for t in terminals):
+        return None
+    tree_nodes = set()
+    tree_edges = set()
+    if net.pins:
+        options = [(sum(cost(node) for node in pair), pair) for pair in net.pins
+                   if not set(pair) & blocked]
+        if not options:
+            return None
+        _, pair = min(options)
+        tree_nodes.update(pair)
+        tree_edges.add(tuple(sorted(pair)))
+        pin = pair
+    else:
+        pin = None
+        first = min(terminals[0], key=lambda node: (cost(node), node))
+        tree_nodes.add(first)
+    pending = [t for t in terminals if not t & tree_nodes]
+    while pending:
+        distance = {node: 0 for node in tree_nodes}
+        previous = {}
+        heap = [(0, node) for node in sorted(tree_nodes)]
+        heapq.heapify(heap)
+        targets = set().union(*pending)
+        reached = None
+        while heap:
+            dist, node = heapq.heappop(heap)
+            if dist > distance.get(node, float("inf")):
+                continue
+            if node in targets:
+                reached = node
+                break
+            for other in sorted(grid.graph.neighbors(node)):
+                if other in blocked:
+                    continue
+                step = grid.graph.edges[node, other]["length"] + cost(other)
+                if dist + step < distance.get(other, float("inf")):
+                    distance[other] = dist + step
+                    previous[other] = node
+                    heapq.heappush(heap, (dist + step, other))
+        if reached is None:
+            return None
+        node = reached
+        while node not in tree_nodes:
+            tree_nodes.add(node)
+            tree_edges.add(tuple(sorted((node, previous[node]))))
+            node = previous[node]
+        pending = [t for t in pending if not t & tree_nodes]
+    return tree_nodes, tree_edges, pin
+
+
+def negotiate(grid, nets, fixed, iterations):
+    """Negotiated congestion routing; fixed maps a node to the net that owns it."""
+    history = {}
+    present = 1.0
+    base = 400
+    for _ in range(iterations):
+        usage = {}
+        for net in nets:
+            net.nodes, net.edges, net.pin = set(), set(), None
+        for net in nets:
+            blocked = {node for node, owner in fixed.items() if owner != net.name}
+
+            def cost(node, net=net):
+                others = len(usage.get(node, set()) - {net.name})
+                return (base + history.get(node, 0)) * (1 + present * others)
+
+            result = steiner(grid, net, cost, blocked)
+            if result is None:
+                return False
+            net.nodes, net.edges, net.pin = result
+            for node in net.nodes:
+                usage.setdefault(node, set()).add(net.name)
+        overused = [node for node, names in usage.items() if len(names) > 1]
+        if not overused:
+            return True
+        for node in overused:
+            history[node] = history.get(node, 0) + base * (len(usage[node]) - 1)
+        present *= 1.6
+    return False
+
+
+# ======================================================================
+# Plan of one order
+# ======================================================================
+
+def plan_order(dims, order, iterations=80):
+    gates, kinds, columns, width, contact = place_columns(dims, order)
+    tracks = dims.tracks()
+    grid = Grid(columns, tracks)
+    row = {"n": grid.track_index["row_n"], "p": grid.track_index["row_p"]}
+    outer = {"n": grid.track_index["outer_n"], "p": grid.track_index["outer_p"]}
+    pin_track = grid.track_index["pin"]
+
+    # diffusion terminals
+    terminals = {}
+    fixed = {}
+    rail_columns = {"n": [], "p": []}
+    diffusion = []
+    for side in ("n", "p"):
+        for gap, entry in enumerate(order["gaps"][side]):
+            if len(entry) == 2:
+                parts = [("left", entry[0], contact[side][gap][0]),
+                         ("right", entry[1], contact[side][gap][1])]
+            else:
+                parts = [(None, entry[0], contact[side][gap][0])]
+            for part, net, needed in parts:
+                if not needed:
+                    continue
+                choices = grid.column_of(gap, part if part else None)
+                if part is None and len(choices) == 2:
+                    part = "left"
+                    choices = choices[:1]
+                ci = choices[0]
+                node = (ci, row[side])
+                fixed[node] = net
+                diffusion.append({"side": side, "gap": gap, "column": ci, "net": net,
+                                  "track": row[side]})
+                if net == RAILS[side]:
+                    fixed[(ci, outer[side])] = net
+                    rail_columns[side].append(ci)
+                else:
+                    terminals.setdefault(net, []).append([node])
+
+    # input pins: the two routing columns beside one of the input's gates
+    inputs = order["inputs"]
+    by_input = {name: [] for name in inputs}
+    for index, leaf in enumerate(order["columns"]):
+        by_input[order["leaves"][leaf]["input"]].append(index)
+    nets = []
+    output = order["output"]
+    pairs_y = [((ci, pin_track), (ci + 1, pin_track)) for ci in range(len(columns) - 1)]
+    nets.append(Net(output, terminals.pop(output, []), pins=pairs_y))
+    for name in sorted(terminals, key=lambda net: (net[0], net)):
+        nets.append(Net(name, terminals[name]))
+    for name in inputs:
+        pairs = []
+        for index in by_input[name]:
+            left, right = grid.beside(gates[index])
+            pairs.append(((left, pin_track), (right, pin_track)))
+        nets.append(Net(name, [], pins=pairs))
+
+    if not negotiate(grid, nets, fixed, iterations):
+        return None
+
+    # contacts further into wide fingers, where the column is free or already the net's
+    owner = dict(fixed)
+    for net in nets:
+        for node in net.nodes:
+            owner[node] = net.name
+    rects, extents = activ_rects(dims, order, gates, kinds)
+    extra_contacts = []
+    for item in diffusion:
+        side, gap, ci, net = item["side"], item["gap"], item["column"], item["net"]
+        low, high = contact_range(dims, order, extents, side, gap, columns[ci])
+        step = 1 if side == "n" else -1
+        ti = row[side] + step
+        while 0 <= ti < len(tracks) and low <= tracks[ti][1] <= high:
+            node = (ci, ti)
+            if owner.get(node, net) != net:
+                break
+            owner[node] = net
+            extra_contacts.append({"column": ci, "track": ti, "net": net, "side": side})
+            ti += step
+    return {
+        "gates": gates, "kinds": kinds, "columns": columns, "width": width,
+        "tracks": tracks, "nets": nets, "fixed": fixed, "owner": owner,
+        "diffusion": diffusion, "extra_contacts": extra_contacts,
+        "rail_columns": rail_columns, "activ": rects, "extents": extents,
+        "by_input": by_input, "pin_track": pin_track,
+    }
+
+
+def contact_range(dims, order, extents, side, gap, column):
+    """y range of contact centres that the diffusion at this gap side allows."""
+    ncols = len(order["columns"])
+    neighbours = []
+    if column["part"] in ("left", "end", "centre") and gap > 0:
+        neighbours.append(gap - 1)
+    if column["part"] in ("right", "end", "centre") and gap < ncols:
+        neighbours.append(gap)
+    if column["part"] == "left":
+        neighbours = [gap - 1]
+    if column["part"] == "right":
+        neighbours = [gap]
+    if len(order["gaps"][side][gap]) == 1 and column["part"] in ("left", "right"):
+        neighbours = [index for index in (gap - 1, gap) if 0 <= index < ncols]
+    reach = dims.contact // 2 + dims.activ_enclosure
+    low = max(extents[side][index][0] for index in neighbours) + reach
+    high = min(extents[side][index][1] for index in neighbours) - reach
+    return low, high
+
+
+# ======================================================================
+# Shapes
+# ======================================================================
+
+def shapes(dims, order, routed):
+    """Rectangles and centres for the drawing, in um."""
+    gates, columns, tracks = routed["gates"], routed["columns"], routed["tracks"]
+    extents = routed["extents"]
+    xs = [column["x"] for column in columns]
+    ys = [y for _, y in tracks]
+    half = dims.m1_width // 2
+    plan = {"activ": [], "gates": [], "poly_straps": [], "poly_contacts": [],
+            "activ_contacts": [], "metal1": [], "pins": []}
+
+    for side in ("n", "p"):
+        for rect in routed["activ"][side]:
+            plan["activ"].append({"type": side, "rect": [um(v) for v in rect]})
+
+    for index, x in enumerate(gates):
+        low = extents["n"][index][0] - dims.gate_overhang
+        high = extents["p"][index][1] + dims.gate_overhang
+        plan["gates"].append({"x": um(x), "y0": um(low), "y1": um(high),
+                              "input": order["leaves"][order["columns"][index]]["input"]})
+
+    # poly pads, straps and input pins
+    pin_y = ys[routed["pin_track"]]
+    for net in routed["nets"]:
+        if net.name not in routed["by_input"]:
+            continue
+        left, right = sorted(node[0] for node in net.pin)
+        pad_x = next(x for x in gates if xs[left] < x < xs[right])
+        plan["poly_contacts"].append({"x": um(pad_x), "y": um(pin_y), "net": net.name})
+        indices = routed["by_input"][net.name]
+        plan["poly_straps"].append({"x0": um(gates[indices[0]]), "x1": um(gates[indices[-1]]),
+                                    "y": um(pin_y), "input": net.name})
+
+    # diffusion contacts
+    for item in routed["diffusion"] + routed["extra_contacts"]:
+        plan["activ_contacts"].append({"x": um(xs[item["column"]]), "y": um(ys[item["track"]]),
+                                       "net": item["net"], "side": item["side"]})
+
+    # Metal1: wires as centre lines, rail teeth down to the rails
+    wires = []
+    for net in routed["nets"]:
+        for a, b in sorted(net.edges):
+            wires.append({"net": net.name, "from": [um(xs[a[0]]), um(ys[a[1]])],
+                          "to": [um(xs[b[0]]), um(ys[b[1]])]})
+        for node in sorted(net.nodes):
+            wires.append({"net": net.name, "from": [um(xs[node[0]]), um(ys[node[1]])],
+                          "to": [um(xs[node[0]]), um(ys[node[1]])]})
+    for item in routed["extra_contacts"]:
+        ci, ti = item["column"], item["track"]
+        step = -1 if item["side"] == "n" else 1
+        wires.append({"net": item["net"], "from": [um(xs[ci]), um(ys[ti])],
+                      "to": [um(xs[ci]), um(ys[ti + step])]})
+    for side, rail_y in (("n", 0), ("p", dims.height)):
+        row_y = ys[[i for i, (name, _) in enumerate(tracks) if name == "row_" + side][0]]
+        for ci in routed["rail_columns"][side]:
+            wires.append({"net": RAILS[side], "from": [um(xs[ci]), um(rail_y)],
+                          "to": [um(xs[ci]), um(row_y)], "width": "contact"})
+    plan["metal1"] = wires
+
+    # pins: the pad pair for inputs, the output's pad pair
+    pin_half = dims.pin_height // 2
+    for net in routed["nets"]:
+        if net.pin is None:
+            continue
+        left, right = sorted(node[0] for node in net.pin)
+        rect = [xs[left] - half, pin_y - pin_half, xs[right] + half, pin_y + pin_half]
+        plan["pins"].append({"net": net.name, "rect": [um(v) for v in rect]})
+    return plan
+
+
+def count_breaks(order):
+    return {side: sum(1 for entry in order["gaps"][side] if len(entry) == 2) for side in ("n", "p")}
+
+
+def make_plan(order, rules, template, bands, iterations=80):
+    """Plan the first order of the chooser's list that routes; report every failure."""
+    dims = Dimensions(rules, template, bands)
+    candidates = [order] + list(order.get("alternatives", []))
+    tried = []
+    for index, candidate in enumerate(candidates):
+        candidate = dict(candidate)
+        for key in ("cell", "expression", "drive", "rows", "inputs", "output"):
+            candidate.setdefault(key, order[key])
+        routed = plan_order(dims, candidate, iterations)
+        label = " ".join(candidate["columns"])
+        if routed is None:
+            tried.append(label)
+            continue
+        plan = shapes(dims, candidate, routed)
+        plan.update({
+            "generator": "python -m usefulgatesynth plan (usefulgatesynth/plan.py)",
+            "cell": order["cell"],
+            "width": um(routed["width"]),
+            "height": um(dims.height),
+            "rows": order["rows"],
+            "ports": [order["output"]] + list(order["inputs"]) + ["VDD", "VSS"],
+            "order_rank": index,
+            "columns": candidate["columns"],
+            "gap_kinds": routed["kinds"],
+            "gate_pitches": {kind: um(value) for kind, value in dims.pitch.items()},
+            "tracks": [{"name": name, "y": um(y)} for name, y in routed["tracks"]],
+            "routing_columns": [{"x": um(c["x"]), "gap": c["gap"], "part": c["part"]}
+                                for c in routed["columns"]],
+            "breaks": count_breaks(candidate),
+            "metal2": [],
+            "tried": tried,
+        })
+        return plan
+    raise RoutingError("%s does not route on Metal1; orders tried: %s"
+                       % (order["cell"], "; ".join(tried)))
+
+
+def write_plan(plan, path):
+    text = json.dumps(plan, indent=1, sort_keys=True)
+    head = '{"generator": "%s",' % plan["generator"]
+    body = json.dumps({k: v for k, v in plan.items() if k != "generator"}, indent=1, sort_keys=True)
+    with open(path, "w") as handle:
+        handle.write(head + "\n" + body[1:].lstrip("\n") + "\n")
+    return text
