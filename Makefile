@@ -1,0 +1,64 @@
+# ----------------------------------------------------------------------
+# Makefile  Builds, tests and signs off the us_gates library
+# ----------------------------------------------------------------------
+PYTHON  ?= python3
+CELLS   := us_oa211oi_1
+CONFIG  := signoff/usefulgatesynth.toml
+RULES   := tech/sg13g2_rules.json
+TEMPLATE:= tech/sg13g2_template.json
+SOURCES := $(wildcard usefulgatesynth/*.py usefulgatesynth/templates/*.j2 layout/*.rb) cells/catalog.toml
+
+.PHONY: all install cells test signoff check views tech clean
+.DELETE_ON_ERROR:
+
+all: install cells
+
+install: build/.installed
+
+build/.installed: requirements.txt pyproject.toml
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -m pip install --quiet --no-deps --no-build-isolation -e .
+	touch $@
+
+# ======================================================================
+# Rule table and template (step 1), rebuilt only on request
+# ======================================================================
+
+tech:
+	$(PYTHON) -m usefulgatesynth rules --out $(RULES)
+	$(PYTHON) -m usefulgatesynth template --out $(TEMPLATE)
+
+# ======================================================================
+# Cells (steps 2 to 7)
+# ======================================================================
+
+cells: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: $(SOURCES) $(RULES) $(TEMPLATE) build/.installed
+	$(PYTHON) -m usefulgatesynth build $*
+
+# copy the rebuilt views over the committed ones
+views: cells
+	for cell in $(CELLS); do \
+	  cp build/cdl/$$cell.cdl cells/; \
+	  cp build/lef/$$cell.lef lef/; \
+	done
+
+# ======================================================================
+# Tests and sign-off
+# ======================================================================
+
+test: build/.installed
+	$(PYTHON) -m pytest -q
+
+signoff: cells
+	@echo "== signoff/pending"
+	@cat signoff/pending
+	signoff run $(CONFIG) | tee build/signoff.out
+	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+check: all test signoff
+
+clean:
+	rm -rf build
