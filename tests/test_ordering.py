@@ -1,0 +1,315 @@
+# ----------------------------------------------------------------------
+# test_ordering.py  Break DP, orientation and the Euler chooser
+# ----------------------------------------------------------------------
+import itertools
+import json
+import time
+import tomllib
+from pathlib import Path
+
+import networkx as nx
+import pytest
+
+from usefulgatesynth.catalog import load
+from usefulgatesynth.errors import UsefulError
+from usefulgatesynth.expr import parse
+from usefulgatesynth.networks import build, series_orders, with_series_order
+from usefulgatesynth.ordering import OrderError, Group, breaks, choose, order_cell, orient
+from usefulgatesynth.sizing import size
+
+ROOT = Path(__file__).parent.parent
+BREAKS = tomllib.loads((ROOT / "tests" / "cases" / "ordering_breaks.toml").read_text())
+WORKED = "!(D | A & (B | C))"
+JSON_KEYS = {
+    "cell", "expression", "drive", "rows", "inputs", "output", "columns", "leaves",
+    "gaps", "breaks", "output_cap", "series", "devices", "alternatives",
+}
+
+
+def network(devices):
+    graph = nx.MultiGraph()
+    for leaf, drain, source in devices:
+        graph.add_edge(drain, source, key=leaf, gate=leaf, leaf=leaf, drain=drain, source=source)
+    return graph
+
+
+def hand_cases():
+    for name, table in BREAKS.items():
+        for case in table["case"]:
+            label = name + ":" + ",".join(f"{leaf}{fingers}" for leaf, fingers in case["sequence"])
+            yield pytest.param(table["devices"], case["sequence"], case["breaks"], id=label)
+
+
+def brute_force(networks, sizing, keep=lambda orders: True):
+    best = None
+    leaves = list(networks.leaves)
+    for orders in series_orders(networks):
+        if not keep(orders):
+            continue
+        variant = with_series_order(networks, orders)
+        for order in itertools.permutations(leaves):
+            for raised in itertools.product((0, 1), repeat=len(leaves)):
+                sequence = [(leaf, sizing.leaves[leaf].fingers + extra) for leaf, extra in zip(order, raised)]
+                total = breaks(sequence, variant.pdn) + breaks(sequence, variant.pun)
+                best = total if best is None else min(best, total)
+    return best
+
+
+# ----------------------------------------------------------------------
+# Break DP
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("devices, sequence, expected", list(hand_cases()))
+def test_breaks_against_hand_counts(devices, sequence, expected):
+    assert breaks([tuple(item) for item in sequence], network(devices)) == expected
+
+
+def test_oa211oi_1_common_euler_path():
+    networks = build(parse(WORKED))
+    dacb = [("D", 3), ("A", 3), ("C", 3), ("B", 3)]
+    adbc = [("A", 3), ("D", 3), ("B", 3), ("C", 3)]
+    assert (breaks(dacb, networks.pdn), breaks(dacb, networks.pun)) == (0, 0)
+    assert (breaks(adbc, networks.pdn), breaks(adbc, networks.pun)) == (0, 1)
+
+
+def test_oa211oi_1_with_even_a_costs_a_break():
+    networks = build(parse(WORKED))
+    dacb = [("D", 3), ("A", 2), ("C", 3), ("B", 3)]
+    assert (breaks(dacb, networks.pdn), breaks(dacb, networks.pun)) == (1, 1)
+
+
+@pytest.mark.parametrize("sequence, words", [
+    ([("A", 1), ("B", 1)], "leaves out C"),
+    ([("A", 1), ("B", 1), ("C", 1), ("A", 1)], "appears twice"),
+    ([("A", 1), ("B", 1), ("E", 1)], "not a device"),
+    ([("A", 0), ("B", 1), ("C", 1)], "positive finger count"),
+    ([("A", 1.5), ("B", 1), ("C", 1)], "positive finger count"),
+    (["A", ("B", 1), ("C", 1)], "not a \\(leaf, fingers\\) pair"),
+])
+def test_garbled_sequences_fail(sequence, words):
+    chain = network(BREAKS["chain"]["devices"])
+    with pytest.raises(OrderError, match=words):
+        breaks(sequence, chain)
+    assert issubclass(OrderError, UsefulError)
+
+
+# ----------------------------------------------------------------------
+# Orientation and output capacitance
+# ----------------------------------------------------------------------
+
+def test_even_group_keeps_output_inside_in_both_orders():
+    # Y VSS Y has two output strips, VSS Y VSS one
+    for nets, choice in ((("Y", "VSS"), 1), (("VSS", "Y"), 0)):
+        count, cap, found = orient([Group("A", nets, 2, 300)])
+        assert (count, cap, found) == (0, 300, [(choice,)])
+
+
+def test_shared_output_gap_counts_the_wider_finger_in_both_orders():
+    for widths in ((300, 500), (500, 300)):
+        groups = [Group("A", ("VSS", "Y"), 1, widths[0]), Group("B", ("Y", "VSS"), 1, widths[1])]
+        count, cap, found = orient(groups)
+        assert (count, cap) == (0, 500)
+        assert found == [(0, 0)]
+
+
+def test_end_gap_counts_like_a_shared_gap():
+    count, cap, _ = orient([Group("A", ("Y", "VSS"), 1, 400)])
+    assert (count, cap) == (0, 400)
+
+
+def test_breaks_outrank_output_capacitance():
+    # Y n1 Y | Y n2 Y has no break, so it wins over n1 Y n1 | n2 Y n2 (800)
+    groups = [Group("A", ("Y", "n1"), 2, 300), Group("B", ("Y", "n2"), 2, 500)]
+    assert orient(groups)[:2] == (0, 300 + 500 + 500)
+
+
+def test_break_counts_only_the_output_side():
+    # A faces Y at the left end or at the break; either way only A's 300 counts
+    groups = [Group("A", ("Y", "n1"), 1, 300), Group("B", ("n2", "VSS"), 1, 500)]
+    count, cap, found = orient(groups)
+    assert (count, cap) == (1, 300)
+    assert sorted(found) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+
+
+def test_orientation_agrees_with_breaks():
+    chain = BREAKS["chain"]["devices"]
+    graph = network(chain)
+    nets = {leaf: (drain, source) for leaf, drain, source in chain}
+    for order in itertools.permutations("ABC"):
+        for fingers in itertools.product((1, 2, 3), repeat=3):
+            sequence = list(zip(order, fingers))
+            groups = [Group(leaf, nets[leaf], count, 300) for leaf, count in sequence]
+            assert orient(groups)[0] == breaks(sequence, graph)
+
+
+# ----------------------------------------------------------------------
+# Chooser
+# ----------------------------------------------------------------------
+
+def chosen(expression, drive=1, rows=1, late=""):
+    networks = build(parse(expression), late)
+    return choose(networks, size(networks, drive, rows), late)
+
+
+def test_chooser_finds_no_break_for_oa211oi_1():
+    orders = chosen(WORKED)
+    assert orders[0].breaks == {"n": 0, "p": 0}
+    assert all(order.breaks == {"n": 0, "p": 0} for order in orders)
+
+
+def test_chooser_reads_both_networks():
+    # A D B C is an Euler path of the PDN only, so it must never be offered
+    for order in chosen(WORKED):
+        sequence = [leaf for leaf, _ in order.sequence]
+        assert breaks(order.sequence, order.networks.pun) == 0
+        assert sequence not in (["A", "D", "B", "C"], ["C", "B", "D", "A"])
+
+
+@pytest.mark.parametrize("expression", [WORKED, "!((A1 | A2) & (B1 | B2))", "!(A1 & A2 | B1 | C1)"])
+def test_chooser_reaches_brute_force_optimum(expression):
+    networks = build(parse(expression))
+    sizing = size(networks, 1)
+    assert choose(networks, sizing)[0].total_breaks == brute_force(networks, sizing)
+
+
+def test_o221ai_1_needs_c1_away_from_the_output():
+    networks = build(parse("!((A1 | A2) & (B1 | B2) & C1)"))
+    sizing = size(networks, 1)
+    assert brute_force(networks, sizing, keep=lambda orders: orders["n"][0] == 2) == 1
+    best = choose(networks, sizing)[0]
+    assert best.total_breaks == 0
+    assert best.series["n"][0]["order"][1] == "C1"
+
+
+def test_chooser_result_does_not_depend_on_input_names():
+    # D and A exchange names, so the enumeration meets the best choice in another place
+    first = chosen(WORKED)[0]
+    second = chosen("!(A | D & (B | C))")[0]
+    rename = {"A": "D", "D": "A"}
+    assert (first.total_breaks, first.output_cap, len(first.columns)) == (
+        second.total_breaks, second.output_cap, len(second.columns))
+    assert sorted((rename.get(leaf, leaf), count) for leaf, count in first.sequence) == sorted(second.sequence)
+
+
+def test_choices_are_ranked():
+    orders = chosen("!(A1 & A2 & A3 | B1 & B2)")
+    ranks = [order.rank() for order in orders]
+    assert ranks == sorted(ranks)
+    assert orders[0].output_cap == min(order.output_cap for order in orders)
+    least = min(order.output_cap for order in orders)
+    tied = [order for order in orders if order.output_cap == least]
+    assert len(orders[0].columns) == min(len(order.columns) for order in tied)
+
+
+def test_late_input_stays_at_the_output():
+    for order in chosen("!(A & B & C)", late="A"):
+        assert order.series["n"][0]["order"][0] == "A"
+        assert order.leaves()["A"]["n"]["nets"][0] == "Y"
+
+
+def test_chooser_refuses_foreign_sizing():
+    networks = build(parse(WORKED))
+    other = size(build(parse("!(A & B)")), 1)
+    with pytest.raises(OrderError, match="does not belong"):
+        choose(networks, other)
+
+
+def test_chooser_is_deterministic():
+    first = [json.dumps(order.to_json(), sort_keys=True) for order in chosen(WORKED)]
+    second = [json.dumps(order.to_json(), sort_keys=True) for order in chosen(WORKED)]
+    assert first == second
+
+
+# ----------------------------------------------------------------------
+# Order JSON
+# ----------------------------------------------------------------------
+
+def test_order_json_form():
+    entry = next(entry for entry in load(ROOT / "cells" / "catalog.toml") if entry.name == "us_oa211oi_1")
+    orders = order_cell(entry)
+    data = orders[0].to_json()
+    assert set(data) == JSON_KEYS
+    assert (data["cell"], data["expression"], data["drive"], data["rows"]) == ("us_oa211oi_1", WORKED, 1, 1)
+    assert data["inputs"] == ["A", "B", "C", "D"] and data["output"] == "Y"
+    assert 0 < len(data["alternatives"]) <= 8
+    for alternative in data["alternatives"]:
+        assert set(alternative) == JSON_KEYS - {"alternatives"}
+
+    columns = data["columns"]
+    for side in ("n", "p"):
+        assert len(data["gaps"][side]) == len(columns) + 1
+        assert sum(1 for gap in data["gaps"][side] if len(gap) == 2) == data["breaks"][side]
+
+    for leaf, entry_data in data["leaves"].items():
+        assert columns.count(leaf) == entry_data["fingers"]
+        for side in ("n", "p"):
+            finger = entry_data[side]["finger"]
+            assert round(finger * 1000) % 5 == 0 and finger >= 0.30
+            assert entry_data[side]["width"] == round(finger * entry_data["fingers"], 3)
+
+    assert len(data["devices"]) == 8
+    assert [device["name"] for device in data["devices"]] == [f"MN{i}" for i in range(4)] + [f"MP{i}" for i in range(4)]
+    for device in data["devices"]:
+        side = "n" if device["type"] == "nmos" else "p"
+        leaf = data["leaves"][device["leaf"]]
+        assert device["w"] == leaf[side]["width"] and device["ng"] == leaf["fingers"] and device["l"] == 0.13
+        assert [device["drain"], device["source"]] == leaf[side]["nets"]
+    json.dumps(data)
+
+
+def test_gaps_follow_the_fingers():
+    order = chosen(WORKED)[0]
+    data = order.to_json()
+    for side in ("n", "p"):
+        gaps = data["gaps"][side]
+        for column, leaf in enumerate(data["columns"]):
+            nets = set(data["leaves"][leaf][side]["nets"])
+            left, right = gaps[column][-1], gaps[column + 1][0]
+            assert {left, right} == nets
+
+
+def test_sized_networks_carry_the_order_widths():
+    order = chosen(WORKED)[0]
+    networks = order.sized_networks()
+    for _, _, leaf, data in networks.pdn.edges(keys=True, data=True):
+        assert data["fingers"] == order.fingers[leaf]
+        assert data["width"] == order.leaves()[leaf]["n"]["width"]
+
+
+def test_double_height_lists_nmos_twice():
+    entry = next(entry for entry in load(ROOT / "cells" / "catalog.toml") if entry.name == "us_nand4_4")
+    order = order_cell(entry)[0]
+    assert order.notes and "double height" in order.notes[0]
+    devices = order.devices()
+    nmos = [device for device in devices if device["type"] == "nmos"]
+    assert len(nmos) == 8 and len([d for d in devices if d["type"] == "pmos"]) == 4
+    first = {device["drain"] for device in nmos[:4]} | {device["source"] for device in nmos[:4]}
+    second = {device["drain"] for device in nmos[4:]} | {device["source"] for device in nmos[4:]}
+    assert first & second == {"Y", "VSS"}
+
+
+# ----------------------------------------------------------------------
+# Catalogue
+# ----------------------------------------------------------------------
+
+def test_whole_catalogue_orders():
+    print()
+    print(f"{'cell':14} {'rows':>4} {'columns':>7} {'breaks':>8} {'cap um':>7} {'choices':>7} {'time s':>7}  fingers")
+    for entry in load(ROOT / "cells" / "catalog.toml"):
+        start = time.perf_counter()
+        orders = order_cell(entry)
+        elapsed = time.perf_counter() - start
+        best = orders[0]
+        fingers = " ".join(f"{leaf}{count}" for leaf, count in best.sequence)
+        print(f"{entry.name:14} {entry.rows:4} {len(best.columns):7} "
+              f"{best.breaks['n']:>3}/{best.breaks['p']:<4} {best.output_cap / 1000:7.3f} "
+              f"{len(orders):7} {elapsed:7.3f}  {fingers}")
+
+        assert orders and best.cell == entry.name
+        for side in ("n", "p"):
+            assert breaks(best.sequence, best.networks.graph(side)) == best.breaks[side]
+        assert bool(best.notes) == (entry.rows == 2)
+        if entry.rows == 1:
+            assert elapsed < 1.0
+        else:
+            assert elapsed < 20.0

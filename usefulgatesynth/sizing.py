@@ -1,0 +1,221 @@
+# ----------------------------------------------------------------------
+# sizing.py  Worst-path device sizing and finger counts
+# ----------------------------------------------------------------------
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+from usefulgatesynth.errors import UsefulError
+from usefulgatesynth.expr import Node
+from usefulgatesynth.networks import SIDES, Networks, dual
+
+# Kit values, used where the template is not passed in (um)
+INVERTER       = {"n": 0.74, "p": 1.12}
+LENGTH         = 0.13
+BANDS          = {"n": (0.48, 1.44), "p": (2.06, 3.30)}
+DOUBLE_P_BAND  = (2.06, 5.50)
+FLOOR          = 0.30
+GRID           = 0.005
+
+NAMES = {"n": "nMOS", "p": "pMOS"}
+
+
+class SizingError(UsefulError):
+    """A size that the bands, floor or grid cannot hold."""
+
+
+@dataclass(frozen=True)
+class LeafSize:
+    """Targets of one leaf; widths in integer nanometres."""
+
+    leaf: str
+    input: str
+    path: dict[str, int]
+    target: dict[str, int]
+    need: dict[str, int]
+    fingers: int
+
+
+@dataclass(frozen=True)
+class FingerSize:
+    """One leaf at a given finger count; widths in integer nanometres."""
+
+    leaf: str
+    fingers: int
+    finger: dict[str, int]
+    width: dict[str, int]
+
+
+@dataclass
+class Sizing:
+    """Sizes of every leaf of one gate.
+
+    For rows = 2 the nMOS figures are those of one of the two copies.
+    """
+
+    drive: int
+    rows: int
+    copies: dict[str, int]
+    reference: dict[str, int]
+    height: dict[str, int]
+    floor: int
+    grid: int
+    leaves: dict[str, LeafSize]
+
+    @property
+    def double_height(self) -> bool:
+        return self.rows == 2
+
+    def at(self, leaf: str, fingers: int | None = None) -> FingerSize:
+        if leaf not in self.leaves:
+            raise SizingError(f"no device '{leaf}' in this gate")
+        size = self.leaves[leaf]
+        if fingers is None:
+            fingers = size.fingers
+        if not isinstance(fingers, int) or fingers < size.fingers:
+            raise SizingError(f"{leaf} needs at least {size.fingers} fingers, got {fingers}")
+        finger = {side: self.finger_width(size.target[side], fingers) for side in SIDES}
+        for side in SIDES:
+            if finger[side] > self.height[side]:
+                raise SizingError(
+                    f"{leaf}: {NAMES[side]} finger {finger[side] / 1000:.3f} um exceeds the band height "
+                    f"{self.height[side] / 1000:.3f} um at {fingers} fingers"
+                )
+        width = {side: finger[side] * fingers for side in SIDES}
+        return FingerSize(leaf, fingers, finger, width)
+
+    def finger_width(self, target: int, fingers: int) -> int:
+        return max(self.floor, _round_up(-(-target // fingers), self.grid))
+
+
+# ----------------------------------------------------------------------
+# Units
+# ----------------------------------------------------------------------
+
+def _nanometres(value, what: str) -> int:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise SizingError(f"{what} must be a positive length in um, got {value!r}")
+    nanometres = round(value * 1000)
+    if abs(value * 1000 - nanometres) > 1e-6:
+        raise SizingError(f"{what} {value} um is not a whole number of nanometres")
+    return nanometres
+
+
+def _round_up(value: int, grid: int) -> int:
+    return -(-value // grid) * grid
+
+
+def _band_height(band, what: str) -> int:
+    try:
+        low, high = band
+    except (TypeError, ValueError):
+        raise SizingError(f"{what} must be a pair (low, high) in um, got {band!r}") from None
+    if isinstance(low, bool) or not isinstance(low, (int, float)) or not math.isfinite(low):
+        raise SizingError(f"{what} lower limit must be a number in um, got {low!r}")
+    if high is None or isinstance(high, bool) or not isinstance(high, (int, float)) or high <= low:
+        raise SizingError(f"{what} ({low}, {high}) must have its upper limit above its lower limit")
+    return _nanometres(round(high - low, 6), f"{what} height")
+
+
+# ----------------------------------------------------------------------
+# Longest conducting paths
+# ----------------------------------------------------------------------
+
+def _length(node: Node) -> int:
+    if node.kind == "leaf":
+        return 1
+    lengths = [_length(child) for child in node.children]
+    return sum(lengths) if node.kind == "series" else max(lengths)
+
+
+def longest_paths(tree: Node) -> dict[str, int]:
+    """Devices on the longest rail-to-output path through each leaf."""
+    paths: dict[str, int] = {}
+
+    def walk(node: Node, outside: int) -> None:
+        if node.kind == "leaf":
+            paths[node.leaf] = outside + 1
+            return
+        lengths = [_length(child) for child in node.children]
+        for index, child in enumerate(node.children):
+            extra = sum(lengths) - lengths[index] if node.kind == "series" else 0
+            walk(child, outside + extra)
+
+    walk(tree, 0)
+    return paths
+
+
+# ----------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------
+
+def size(
+    networks: Networks,
+    drive: int,
+    rows: int = 1,
+    inv: dict[str, float] = INVERTER,
+    bands: dict[str, tuple[float, float]] = BANDS,
+    floor: float = FLOOR,
+    grid: float = GRID,
+    double_p_band: tuple[float, float] = DOUBLE_P_BAND,
+) -> Sizing:
+    """Width of every device for a drive-k gate, and its least finger count."""
+    if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
+        raise SizingError(f"drive must be a positive integer, got {drive!r}")
+    if rows not in (1, 2) or isinstance(rows, bool):
+        raise SizingError(f"rows must be 1 or 2, got {rows!r}")
+    for side in SIDES:
+        if side not in inv:
+            raise SizingError(f"reference inverter has no {NAMES[side]} width")
+        if side not in bands:
+            raise SizingError(f"no {NAMES[side]} band given")
+
+    grid_nm = _nanometres(grid, "grid")
+    reference = {side: _nanometres(inv[side], f"reference {NAMES[side]} width") for side in SIDES}
+    floor_nm = _round_up(_nanometres(floor, "finger floor"), grid_nm)
+
+    # Double height: two nMOS copies at half width, one tall pMOS band
+    copies = {"n": 2 if rows == 2 else 1, "p": 1}
+    height = {side: _band_height(bands[side], f"{NAMES[side]} band") for side in SIDES}
+    if rows == 2:
+        height["p"] = _band_height(double_p_band, "double-height pMOS band")
+    for side in SIDES:
+        if floor_nm > height[side]:
+            raise SizingError(
+                f"finger floor {floor_nm / 1000:.3f} um is wider than the {NAMES[side]} band "
+                f"({height[side] / 1000:.3f} um)"
+            )
+
+    paths = {"n": longest_paths(networks.tree), "p": longest_paths(dual(networks.tree))}
+    leaves = {}
+    for leaf in networks.tree.leaves():
+        path = {side: paths[side][leaf.leaf] for side in SIDES}
+        target = {}
+        for side in SIDES:
+            total = drive * path[side] * reference[side]
+            target[side] = _round_up(-(-total // copies[side]), grid_nm)
+        need = {side: -(-target[side] // height[side]) for side in SIDES}
+        leaves[leaf.leaf] = LeafSize(leaf.leaf, leaf.name, path, target, need, max(need.values()))
+
+    sizing = Sizing(drive, rows, copies, reference, height, floor_nm, grid_nm, leaves)
+
+    # Rounding up can push a finger past a band that is off the grid
+    for name, leaf_size in leaves.items():
+        fingers = leaf_size.fingers
+        while any(sizing.finger_width(leaf_size.target[side], fingers) > height[side] for side in SIDES):
+            fingers += 1
+        if fingers != leaf_size.fingers:
+            leaves[name] = LeafSize(name, leaf_size.input, leaf_size.path, leaf_size.target, leaf_size.need, fingers)
+    return sizing
+
+
+def annotate(networks: Networks, sizing: Sizing, fingers: dict[str, int] | None = None) -> None:
+    """Write width (um, all fingers of one copy) and fingers onto the graph edges."""
+    fingers = fingers or {}
+    for side in SIDES:
+        graph = networks.graph(side)
+        for _, _, key, data in graph.edges(keys=True, data=True):
+            finger_size = sizing.at(key, fingers.get(key))
+            data["fingers"] = finger_size.fingers
+            data["width"] = finger_size.width[side] / 1000
