@@ -18,7 +18,6 @@ install: build/.installed
 build/.installed: requirements.txt pyproject.toml
 	mkdir -p build
 	$(PYTHON) -m pip install --quiet -r requirements.txt
-	$(PYTHON) -m pip install --quiet --no-deps --no-build-isolation -e .
 	touch $@
 
 # ======================================================================
@@ -43,6 +42,8 @@ views: cells
 	for cell in $(CELLS); do \
 	  cp build/cdl/$$cell.cdl cells/; \
 	  cp build/lef/$$cell.lef lef/; \
+	  cp build/verilog/$$cell.v verilog/; \
+	  cp build/doc/cells/$$cell.md doc/cells/; \
 	done
 
 # ======================================================================

@@ -9,7 +9,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from usefulgatesynth import catalog, ordering, plan, schematic, tech, verilog
+from usefulgatesynth import catalog, datasheet, ordering, plan, schematic, tech, verilog
 from usefulgatesynth.errors import UsefulError
 from usefulgatesynth.expr import parse
 
@@ -80,6 +80,7 @@ def build_cell(entry, out):
         "gds": out / "gds" / (entry.name + ".gds"),
         "lef": out / "lef" / (entry.name + ".lef"),
         "verilog": out / "verilog" / (entry.name + ".v"),
+        "datasheet": out / "doc" / "cells" / (entry.name + ".md"),
     }
     with tempfile.TemporaryDirectory() as scratch:
         scratch = Path(scratch)
@@ -97,6 +98,9 @@ def build_cell(entry, out):
         os.replace(scratch / "cell.gds", paths["gds"])
         os.replace(scratch / "cell.lef", paths["lef"])
         paths["verilog"].write_text(verilog_text)
+        kit_lef = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / template["sources"]["lef"]
+        paths["datasheet"].write_text(datasheet.render(
+            order, cell_plan, paths["lef"], kit_lef, entry.nearest, template["site"]["width"]))
     return order, cell_plan, paths
 
 
