@@ -106,7 +106,7 @@ def build_cell(entry, out):
 
 def summary(order, cell_plan):
     sites = round(cell_plan["width"] / 0.48)
-    fingers = " ".join("%s%d" % (leaf, order["leaves"][leaf]["fingers"]) for leaf in
+    fingers = " ".join("%s:%d" % (leaf, order["leaves"][leaf]["fingers"]) for leaf in
                        dict.fromkeys(cell_plan["columns"]))
     return ("%s: %d sites (%.2f um), gate order %s, fingers %s, breaks nMOS %d pMOS %d"
             % (order["cell"], sites, cell_plan["width"], " ".join(dict.fromkeys(cell_plan["columns"])),
