@@ -66,3 +66,38 @@ The table lists the nine findings R1 to R9.
      - degrades a figure
      - The chooser searches the order of the free members of every series group.
      - The chooser searches series orders now. The ordering report that shows us_o221ai_1 is not built yet (``brief:ordering_report``).
+
+2 Cases of the second review
+----------------------------
+
+A second reading of the plan raised the four cases below. The two that concern characterisation were shown by the short runs of ``doc/cases_simulated.md`` on the extracted us_oa211oi_1 at the typical corner. The other two follow from geometry and from the LEF writer's output.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - case
+     - failing case
+     - state
+     - rule taken into the design
+     - cover
+   * - 1
+     - In the tall pMOS band of us_nand4_4, each pMOS finger is 4 x 1.12 / 7 = 0.64 um, but a drain contacted on both sides of the 0.44 um VDD rail needs Activ out to 0.22 + M1.b + Cnt.a + Cnt.c = 0.63 um from the rail centre on each side, about 1.26 um in all. A contact under the rail would short Y to VDD. us_nand6_1 is worse at 0.37 um.
+     - holds, not built yet
+     - A double-height cell draws its pMOS network twice at half width, one copy in each half beside the middle rail, lists both copies in the schematic and joins the two halves of Y with a Metal2 strap that the LEF covers and the QA deck counts.
+     - ``brief:double_height_pmos`` until us_nand4_4 is built.
+   * - 2
+     - Internal power taken as supply energy less C V^2 on both output edges gives -432.8 fJ on the falling edge of us_oa211oi_1 with 300 fF, and a power tool then loses the load's power.
+     - holds, not built yet
+     - The load's C V^2 is taken off the rising-output arc only, and one cycle's rise plus fall internal energy plus C V^2 must equal the measured supply energy less leakage (443.35 fJ in the run of ``benches/case_falling_energy.sp``).
+     - ``brief:internal_power`` until the characteriser is built.
+   * - 3
+     - The LEF carried no antenna data, so a router could not protect the new cells' gates on a long net.
+     - fixed
+     - ``layout/write_lef.rb`` writes ANTENNAGATEAREA (OXIDE1) for every input, the gate area behind its poly, and ANTENNADIFFAREA for the output, the diffusion its contacts touch.
+     - ``tests/test_lef.py`` compares both with a hand calculation, and every input of us_oa211oi_1 with its finger widths.
+   * - 4
+     - A table that keeps only the slowest side state makes hold analysis optimistic. On us_oa211oi_1, A rising gives 79.6 ps with (B, C) = (0, 1) and 63.3 ps with (1, 1), a spread of 1.26 (run of ``benches/case_side_states.sp``).
+     - holds, not built yet
+     - The characteriser also tabulates the fastest side state of each arc and writes it as a second timing group whose ``when`` selects exactly that state, so that the slowest state its ``when`` allows is that state.
+     - ``brief:fastest_side_state`` until the characteriser is built.
