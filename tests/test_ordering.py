@@ -300,7 +300,7 @@ def test_whole_catalogue_orders():
         orders = order_cell(entry)
         elapsed = time.perf_counter() - start
         best = orders[0]
-        fingers = " ".join(f"{leaf}{count}" for leaf, count in best.sequence)
+        fingers = " ".join(f"{leaf}:{count}" for leaf, count in best.sequence)
         print(f"{entry.name:14} {entry.rows:4} {len(best.columns):7} "
               f"{best.breaks['n']:>3}/{best.breaks['p']:<4} {best.output_cap / 1000:7.3f} "
               f"{len(orders):7} {elapsed:7.3f}  {fingers}")
