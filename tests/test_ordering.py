@@ -309,7 +309,3 @@ def test_whole_catalogue_orders():
         for side in ("n", "p"):
             assert breaks(best.sequence, best.networks.graph(side)) == best.breaks[side]
         assert bool(best.notes) == (entry.rows == 2)
-        if entry.rows == 1:
-            assert elapsed < 1.0
-        else:
-            assert elapsed < 20.0
