@@ -23,6 +23,13 @@ def nm(value)
   (value * 1000.0).round
 end
 
+grid = nm(rule_table['grid'])
+
+# part of a centred shape left of or below its centre, on the grid
+def low(width, grid)
+  (width / 2 / grid) * grid
+end
+
 rule = lambda do |name|
   entry = rule_table['rules'][name]
   fail_with("rule #{name} is not in the rule table") unless entry
@@ -91,7 +98,9 @@ box = lambda do |layer, x0, y0, x1, y1|
   cell.shapes(layers[layer]).insert(RBA::Box.new(x0, y0, x1, y1))
 end
 centred = lambda do |layer, x, y, w, h|
-  box.call(layer, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+  x0 = x - low(w, grid)
+  y0 = y - low(h, grid)
+  box.call(layer, x0, y0, x0 + w, y0 + h)
 end
 label = lambda do |layer, text, x, y|
   size = nm(template['pins']['text_size'])
@@ -146,11 +155,13 @@ end
 # gates, straps and poly contacts
 plan['gates'].each do |g|
   x = nm(g['x'])
-  box.call('GatPoly', x - gate / 2, nm(g['y0']), x + gate / 2, nm(g['y1']))
+  box.call('GatPoly', x - low(gate, grid), nm(g['y0']), x - low(gate, grid) + gate, nm(g['y1']))
 end
 plan['poly_straps'].each do |strap|
   y = nm(strap['y'])
-  box.call('GatPoly', nm(strap['x0']) - gate / 2, y - poly_pad / 2, nm(strap['x1']) + gate / 2, y + poly_pad / 2)
+  y0 = y - low(poly_pad, grid)
+  box.call('GatPoly', nm(strap['x0']) - low(gate, grid), y0,
+           nm(strap['x1']) - low(gate, grid) + gate, y0 + poly_pad)
 end
 plan['poly_contacts'].each do |pad|
   x = nm(pad['x'])
@@ -171,13 +182,15 @@ end
 # Metal1 wires as centre lines
 # A rail tooth is as wide as a contact pad but ends flush with it.
 plan['metal1'].each do |wire|
-  across = (wire['width'] == 'contact' ? contact_pad_x : m1_width) / 2
-  along = m1_width / 2
+  across = wire['width'] == 'contact' ? contact_pad_x : m1_width
+  along = m1_width
   ax, ay = wire['from'].map { |v| nm(v) }
   bx, by = wire['to'].map { |v| nm(v) }
-  half_x = ax == bx ? across : along
-  half_y = ax == bx ? along : across
-  box.call('Metal1', [ax, bx].min - half_x, [ay, by].min - half_y, [ax, bx].max + half_x, [ay, by].max + half_y)
+  size_x = ax == bx ? across : along
+  size_y = ax == bx ? along : across
+  x0 = [ax, bx].min - low(size_x, grid)
+  y0 = [ay, by].min - low(size_y, grid)
+  box.call('Metal1', x0, y0, [ax, bx].max - low(size_x, grid) + size_x, [ay, by].max - low(size_y, grid) + size_y)
 end
 
 # pins

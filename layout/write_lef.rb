@@ -28,11 +28,16 @@ end
 # Port order and directions come from the schematic
 subckt = nil
 pininfo = {}
+inside = false
 File.readlines($cdl).each do |line|
   words = line.split
   next if words.empty?
-  subckt = words[2..] if words[0].casecmp('.SUBCKT').zero? && words[1] == cell.name
-  if words[0].casecmp('*.PININFO').zero?
+  if words[0].casecmp('.SUBCKT').zero?
+    inside = words[1] == cell.name
+    subckt = words[2..] if inside
+  elsif words[0].casecmp('.ENDS').zero?
+    inside = false
+  elsif inside && words[0].casecmp('*.PININFO').zero?
     words[1..].each do |entry|
       name, kind = entry.split(':')
       pininfo[name] = kind

@@ -64,17 +64,19 @@ class Dimensions:
         site = self.template["site"]
         self.site = nm(site["width"])
         self.height = nm(site["height"])
-        self.rail_half = nm(self.template["rail"]["width"]) // 2
+        self.rail_half = self.high(nm(self.template["rail"]["width"]))
         self.psd_overhang = nm(self.template["psd"]["pmos"]["x_overhang"])
         self.band = {side: (nm(low), nm(high)) for side, (low, high) in self.bands.items()}
 
-        # gate centre to diffusion contact centre, and to a strip end
-        self.contact_offset = self.gate // 2 + self.contact_to_gate + self.contact // 2
-        self.strip_end = self.contact_offset + self.contact // 2 + self.activ_enclosure
+        # gate centre to the diffusion contact after and before it, and to a strip end
+        self.after_gate = self.high(self.gate) + self.contact_to_gate + self.low(self.contact)
+        self.before_gate = self.low(self.gate) + self.contact_to_gate + self.high(self.contact)
+        self.end_right = self.after_gate + self.high(self.contact) + self.activ_enclosure
+        self.end_left = self.before_gate + self.low(self.contact) + self.activ_enclosure
         self.poly_pad = self.contact + 2 * self.poly_enclosure
         self.pitch = {
-            "contacted": 2 * self.contact_offset,
-            "break": 2 * self.strip_end + self.activ_space,
+            "contacted": self.after_gate + self.before_gate,
+            "break": self.end_right + self.activ_space + self.end_left,
             "uncontacted": self.poly_pad + self.gate_space,
         }
 
@@ -83,11 +85,17 @@ class Dimensions:
         self.pin_height = max(self.via + 2 * self.via_enclosure, self.contact_pad[1])
 
         # side margin: half a spacing rule to the boundary, and the pSD enclosure
-        activ_margin = max(self.activ_space // 2 + (self.activ_space % 2),
-                           self.psd_enclosure - self.psd_overhang)
-        self.margin = max(activ_margin + self.contact // 2 + self.activ_enclosure,
-                          self.m1_space // 2 + self.contact_pad[0] // 2)
+        activ_margin = max(self.high(self.activ_space), self.psd_enclosure - self.psd_overhang)
+        self.margin = max(activ_margin + self.high(self.contact) + self.activ_enclosure,
+                          self.high(self.m1_space) + self.high(self.contact_pad[0]))
         self.margin = self.snap_up(self.margin)
+
+    def low(self, width):
+        """Part of a centred shape below or left of its centre, on the grid."""
+        return self.snap_down(width // 2)
+
+    def high(self, width):
+        return width - self.low(width)
 
     def snap_up(self, value):
         return -((-value) // self.grid) * self.grid
@@ -99,20 +107,20 @@ class Dimensions:
         """Horizontal Metal1 tracks, bottom to top, as (name, y)."""
         # the rails are wide Metal1, so the long outer tracks keep the wide-line space
         outer_n = self.snap_up(self.rail_half + max(self.m1_space, self.m1_wide_space)
-                               + self.m1_width // 2)
+                               + self.high(self.m1_width))
         row_n = outer_n + self.track_pitch
         outer_p = self.height - outer_n
         row_p = outer_p - self.track_pitch
         low_n, high_n = self.band["n"]
         low_p, high_p = self.band["p"]
         pin = self.snap_down((high_n + low_p) // 2)
-        clearance = self.pin_height // 2 + self.m1_space + self.m1_width // 2
-        reach = self.contact // 2 + self.activ_enclosure
+        clearance = self.high(self.pin_height) + self.m1_space + self.high(self.m1_width)
+        reach = self.high(self.contact) + self.activ_enclosure
         if row_n - reach < low_n or row_n + reach > high_n:
             raise UsefulError("the nMOS contact row at %.3f um does not fit the nMOS band" % um(row_n))
         if row_p - reach < low_p or row_p + reach > high_p:
             raise UsefulError("the pMOS contact row at %.3f um does not fit the pMOS band" % um(row_p))
-        pad_reach = self.contact // 2 + self.poly_contact_to_activ
+        pad_reach = self.high(self.contact) + self.poly_contact_to_activ
         if pin - pad_reach < high_n or pin + pad_reach > low_p:
             raise UsefulError("the poly contact track at %.3f um is too close to a band" % um(pin))
 
@@ -202,14 +210,17 @@ def place_columns(dims, order):
     columns = []
     for index in range(ncols + 1):
         if index == 0:
-            columns.append({"x": gates[0] - dims.contact_offset, "gap": 0, "part": "end"})
+            columns.append({"x": gates[0] - dims.before_gate, "gap": 0, "part": "end"})
         elif index == ncols:
-            columns.append({"x": gates[-1] + dims.contact_offset, "gap": index, "part": "end"})
+            columns.append({"x": gates[-1] + dims.after_gate, "gap": index, "part": "end"})
         elif kinds[index] == "break":
-            columns.append({"x": gates[index - 1] + dims.contact_offset, "gap": index, "part": "left"})
-            columns.append({"x": gates[index] - dims.contact_offset, "gap": index, "part": "right"})
+            columns.append({"x": gates[index - 1] + dims.after_gate, "gap": index, "part": "left"})
+            columns.append({"x": gates[index] - dims.before_gate, "gap": index, "part": "right"})
+        elif kinds[index] == "contacted":
+            columns.append({"x": gates[index - 1] + dims.after_gate, "gap": index, "part": "centre"})
         else:
-            columns.append({"x": (gates[index - 1] + gates[index]) // 2, "gap": index, "part": "centre"})
+            middle = gates[index - 1] + dims.snap_down((gates[index] - gates[index - 1]) // 2)
+            columns.append({"x": middle, "gap": index, "part": "centre"})
 
     # centre the content on whole sites
     span = columns[-1]["x"] - columns[0]["x"] + 2 * dims.margin
@@ -225,7 +236,7 @@ def finger_extent(dims, side, finger):
     """Activ y range of one finger, placed so that it covers its contact row."""
     tracks = dict(dims.tracks())
     low, high = dims.band[side]
-    reach = dims.contact // 2 + dims.activ_enclosure
+    reach = dims.high(dims.contact) + dims.activ_enclosure
     if side == "n":
         row = tracks["row_n"]
         bottom = low if low + finger >= row + reach else row + reach - finger
@@ -248,24 +259,22 @@ def activ_rects(dims, order, gates, kinds):
             # left end
             gap = order["gaps"][side][index]
             if index == 0 or len(gap) == 2 or kinds[index] == "break" and len(gap) == 2:
-                left = gates[index] - dims.strip_end
+                left = gates[index] - dims.end_left
             else:
                 neighbour = widths[index - 1]
                 if widths[index] > neighbour:
-                    left = max(gates[index] - dims.gate // 2 - dims.activ_extension,
-                               gates[index - 1] + dims.gate // 2 + dims.gate_to_activ)
-                    left = min(left, (gates[index - 1] + gates[index]) // 2)
+                    left = max(gates[index] - dims.low(dims.gate) - dims.activ_extension,
+                               gates[index - 1] + dims.high(dims.gate) + dims.gate_to_activ)
                 else:
                     left = gates[index - 1]
             gap = order["gaps"][side][index + 1]
             if index == ncols - 1 or len(gap) == 2:
-                right = gates[index] + dims.strip_end
+                right = gates[index] + dims.end_right
             else:
                 neighbour = widths[index + 1]
                 if widths[index] > neighbour:
-                    right = min(gates[index] + dims.gate // 2 + dims.activ_extension,
-                                gates[index + 1] - dims.gate // 2 - dims.gate_to_activ)
-                    right = max(right, (gates[index] + gates[index + 1]) // 2)
+                    right = min(gates[index] + dims.high(dims.gate) + dims.activ_extension,
+                                gates[index + 1] - dims.low(dims.gate) - dims.gate_to_activ)
                 else:
                     right = gates[index + 1]
             rects[side].append((left, low, right, high))
@@ -510,7 +519,7 @@ def contact_range(dims, order, extents, side, gap, column):
         neighbours = [gap]
     if len(order["gaps"][side][gap]) == 1 and column["part"] in ("left", "right"):
         neighbours = [index for index in (gap - 1, gap) if 0 <= index < ncols]
-    reach = dims.contact // 2 + dims.activ_enclosure
+    reach = dims.high(dims.contact) + dims.activ_enclosure
     low = max(extents[side][index][0] for index in neighbours) + reach
     high = min(extents[side][index][1] for index in neighbours) - reach
     return low, high
@@ -526,7 +535,7 @@ def shapes(dims, order, routed):
     extents = routed["extents"]
     xs = [column["x"] for column in columns]
     ys = [y for _, y in tracks]
-    half = dims.m1_width // 2
+    low_half, high_half = dims.low(dims.m1_width), dims.high(dims.m1_width)
     plan = {"activ": [], "gates": [], "poly_straps": [], "poly_contacts": [],
             "activ_contacts": [], "metal1": [], "pins": []}
 
@@ -579,14 +588,46 @@ def shapes(dims, order, routed):
     plan["metal1"] = wires
 
     # pins: the pad pair for inputs, the output's pad pair
-    pin_half = dims.pin_height // 2
+
     for net in routed["nets"]:
         if net.pin is None:
             continue
         left, right = sorted(node[0] for node in net.pin)
-        rect = [xs[left] - half, pin_y - pin_half, xs[right] + half, pin_y + pin_half]
+        rect = [xs[left] - low_half, pin_y - dims.low(dims.pin_height),
+                xs[right] + high_half, pin_y + dims.high(dims.pin_height)]
         plan["pins"].append({"net": net.name, "rect": [um(v) for v in rect]})
     return plan
+
+
+def check_order(order):
+    """Refuse an order whose parts do not fit together."""
+    required = ("cell", "rows", "inputs", "output", "columns", "leaves", "gaps")
+    missing = [key for key in required if key not in order]
+    if missing:
+        raise UsefulError("order has no %s" % ", ".join(missing))
+    columns = order["columns"]
+    if not columns:
+        raise UsefulError("order of %s has no columns" % order["cell"])
+    for leaf in columns:
+        if leaf not in order["leaves"]:
+            raise UsefulError("order of %s: column leaf %s is not among its leaves" % (order["cell"], leaf))
+        data = order["leaves"][leaf]
+        if data.get("input") not in order["inputs"]:
+            raise UsefulError("order of %s: leaf %s has no input of the cell" % (order["cell"], leaf))
+        for side in ("n", "p"):
+            finger = data.get(side, {}).get("finger")
+            if not isinstance(finger, (int, float)) or finger <= 0:
+                raise UsefulError("order of %s: leaf %s has no %sMOS finger width" % (order["cell"], leaf, side))
+    for side in ("n", "p"):
+        gaps = order["gaps"].get(side)
+        if not isinstance(gaps, list) or len(gaps) != len(columns) + 1:
+            raise UsefulError("order of %s: %sMOS gaps must number the columns plus one"
+                              % (order["cell"], side))
+        for index, entry in enumerate(gaps):
+            if not isinstance(entry, list) or len(entry) not in (1, 2) \
+                    or not all(isinstance(net, str) and net for net in entry):
+                raise UsefulError("order of %s: %sMOS gap %d is not one net or a pair"
+                                  % (order["cell"], side, index))
 
 
 def count_breaks(order):
@@ -601,7 +642,9 @@ def make_plan(order, rules, template, bands, iterations=80):
     for index, candidate in enumerate(candidates):
         candidate = dict(candidate)
         for key in ("cell", "expression", "drive", "rows", "inputs", "output"):
-            candidate.setdefault(key, order[key])
+            if key in order:
+                candidate.setdefault(key, order[key])
+        check_order(candidate)
         routed = plan_order(dims, candidate, iterations)
         label = " ".join(candidate["columns"])
         if routed is None:
