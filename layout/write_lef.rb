@@ -29,7 +29,16 @@ end
 subckt = nil
 pininfo = {}
 inside = false
+# SPICE continuation lines are joined to the line they continue
+joined = []
 File.readlines($cdl).each do |line|
+  if line.start_with?('+') && !joined.empty?
+    joined[-1] = joined[-1].chomp + ' ' + line[1..]
+  else
+    joined << line
+  end
+end
+joined.each do |line|
   words = line.split
   next if words.empty?
   if words[0].casecmp('.SUBCKT').zero?

@@ -105,7 +105,7 @@ def build_cell(entry, out):
 
 
 def summary(order, cell_plan):
-    sites = round(cell_plan["width"] / 0.48)
+    sites = round(cell_plan["width"] / tech.load_template(str(TEMPLATE))["site"]["width"])
     fingers = " ".join("%s:%d" % (leaf, order["leaves"][leaf]["fingers"]) for leaf in
                        dict.fromkeys(cell_plan["columns"]))
     return ("%s: %d sites (%.2f um), gate order %s, fingers %s, breaks nMOS %d pMOS %d"
