@@ -55,7 +55,7 @@ The table lists the nine findings R1 to R9.
      - A pin-access check on x offsets alone ignores the eight Metal1 track phases of a 3.78 um row.
      - blocks the mission
      - The QA deck sweeps 7 x offsets, 8 row phases and both flips.
-     - Not built yet (``brief:qa_deck``). Every pin of us_oa211oi_1 is 0.21 um high so that a Via1 fits on it.
+     - Not built yet (``brief:qa_deck``). Every pin bar of us_oa211oi_1 is V1.a + 2 V1.c1 (0.29 um) high and leaves a window for via centres at least one Metal2 pitch long (``tests/test_plan.py``), which is section 3, finding 1.
    * - R8
      - One failed measure held back the Liberty of every cell and the block.
      - costs a release
@@ -84,12 +84,12 @@ A second reading of the plan raised the four cases below. The two that concern c
    * - 1
      - In the tall pMOS band of us_nand4_4, each pMOS finger is 4 x 1.12 / 7 = 0.64 um, but a drain contacted on both sides of the 0.44 um VDD rail needs Activ out to 0.22 + M1.b + Cnt.a + Cnt.c = 0.63 um from the rail centre on each side, about 1.26 um in all. A contact under the rail would short Y to VDD. us_nand6_1 is worse at 0.37 um.
      - holds, not built yet
-     - A double-height cell draws its pMOS network twice at half width, one copy in each half beside the middle rail, lists both copies in the schematic and joins the two halves of Y with a Metal2 strap that the LEF covers and the QA deck counts.
+     - A double-height cell draws its pMOS network twice at half width, one copy in each half beside the middle rail, lists both copies in the schematic and joins the two halves of Y with a Metal2 strap on the Metal2 pin layer under a Y label, which the LEF writes as part of pin Y and the QA deck counts. A network whose half width would fall under F x 0.30 um is drawn once, in one half. Well ties stay at the cell's ends.
      - ``brief:double_height_pmos`` until us_nand4_4 is built.
    * - 2
      - Internal power taken as supply energy less C V^2 on both output edges gives -432.8 fJ on the falling edge of us_oa211oi_1 with 300 fF, and a power tool then loses the load's power.
      - holds, not built yet
-     - The load's C V^2 is taken off the rising-output arc only, and one cycle's rise plus fall internal energy plus C V^2 must equal the measured supply energy less leakage (443.35 fJ in the run of ``benches/case_falling_energy.sp``).
+     - The load's C V^2 of the corner's supply is taken off the rising-output arc only. At 300 fF a falling arc's internal energy must lie within 0.05 C V^2 of zero and a rising arc's between -0.05 and 0.5 C V^2, and one cycle measured over its own window must equal rise plus fall internal energy plus C V^2 (443.35 fJ in the run of ``benches/case_falling_energy.sp``).
      - ``brief:internal_power`` until the characteriser is built.
    * - 3
      - The LEF carried no antenna data, so a router could not protect the new cells' gates on a long net.
@@ -99,5 +99,50 @@ A second reading of the plan raised the four cases below. The two that concern c
    * - 4
      - A table that keeps only the slowest side state makes hold analysis optimistic. On us_oa211oi_1, A rising gives 79.6 ps with (B, C) = (0, 1) and 63.3 ps with (1, 1), a spread of 1.26 (run of ``benches/case_side_states.sp``).
      - holds, not built yet
-     - The characteriser also tabulates the fastest side state of each arc and writes it as a second timing group whose ``when`` selects exactly that state, so that the slowest state its ``when`` allows is that state.
+     - As in the kit's sg13g2_a21oi_1, each sensitising side state whose table differs by more than 5% gets a timing group of its own with an exact ``when`` and ``sdf_cond``, beside the default group of the slowest states, so that the least delay of every edge and table point reaches hold analysis.
      - ``brief:fastest_side_state`` until the characteriser is built.
+
+3 Review of the changes
+-----------------------
+
+The design changes above (the double-height pMOS, the energy rule, the side-state groups and the cell interior of the planner) were reviewed against the plan and the issue alone, with concrete cases. The findings and what became of them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - 1
+     - A 0.21 um pin bar only takes a Via1 with its endcaps at the sides, which leaves a 0.38 um window for via centres against the 0.42 um Metal2 pitch, so some placement phase has no Metal2 access to any pin of us_oa211oi_1.
+     - blocks a release
+     - Pin bars are V1.a + 2 V1.c1 (0.29 um) high, so the window is 0.46 um on a contacted pitch.
+     - ``tests/test_plan.py::test_every_pin_bar_takes_a_via_in_every_x_phase``, signoff drc and lvs. The QA deck's phase sweep is not built yet (``brief:qa_deck``).
+   * - 2
+     - Extra contacts placed before routing would fill gap 4 of us_oa211oi_1 with VDD on three tracks and leave p1 and p2 no way past.
+     - costs a release
+     - Already handled. Extra contacts are added after routing, only on nodes that are free or hold the same net.
+     - ``tests/test_plan.py`` (router checks of node ownership) and signoff lvs.
+   * - 3
+     - One group per arc with the fastest state cannot hold both edges. In us_o22ai_1 (A1, A2 low) the fastest state for Y falling is B1 = B2 = 1 and for Y rising B1 = 1, B2 = 0, so one ``when`` makes the rise 7 to 9% slow.
+     - degrades a figure
+     - One timing group per sensitising state, as the kit writes (section 2, case 4).
+     - ``brief:fastest_side_state``.
+   * - 4
+     - The cycle test of case 2 is an identity and passes with the subtraction on the wrong edge or split evenly.
+     - degrades a figure
+     - Per-edge bounds on the internal energy and a cycle measured over its own window (section 2, case 2).
+     - ``brief:internal_power``.
+   * - 5
+     - Halving the pMOS of us_nand6_1 gives 0.187 um fingers, floored to 0.30 um, 61% over its sized width, and us_nor4_4's nMOS copies fare the same.
+     - degrades a figure
+     - A network whose half width would fall under F x 0.30 um is drawn once, in one half (section 2, case 1).
+     - ``brief:double_height_pmos``.
+   * - 6
+     - Laid out as two mirrored single-height halves, a double-height cell would get the full-width well tie under the middle rail, where straight gates cross it, and the LEF writer reads pins from Metal1 only.
+     - costs a release
+     - Well ties stay at the cell's ends, the Y strap is drawn on the Metal2 pin layer and the LEF writer reads Metal2 pins (section 2, case 1).
+     - ``brief:double_height_pmos``.

@@ -5,6 +5,7 @@ import copy
 import itertools
 import json
 import math
+import re
 import os
 import subprocess
 import sys
@@ -381,7 +382,7 @@ def test_each_input_has_one_pin_beside_its_own_gate(routed):
 def test_plan_pins_and_pads(rules, template, bands, routed):
     order, _ = routed
     made = plan.make_plan(order, rules, template, bands)
-    pin_height = max(rule_nm(rules, "V1.a") + 2 * rule_nm(rules, "V1.c"),
+    pin_height = max(rule_nm(rules, "V1.a") + 2 * rule_nm(rules, "V1.c1"),
                      rule_nm(rules, "Cnt.a") + 2 * rule_nm(rules, "M1.c"))
     half = rule_nm(rules, "M1.a") // 2
     columns = [round(column["x"] * 1000) for column in made["routing_columns"]]
@@ -555,3 +556,29 @@ def test_metal1_of_different_nets_keeps_m1_b(rules, template, bands, label):
     assert {"Y", "A", "B", "C", "D", "VDD", "VSS"} <= nets
     gap, net_a, a, net_b, b = closest_foreign_pair(shapes)
     assert gap >= rule_nm(rules, "M1.b"), "%s %s and %s %s are %.0f nm apart" % (net_a, a, net_b, b, gap)
+
+
+# ----------------------------------------------------------------------
+# Pin bars against the block's Metal2 tracks
+# ----------------------------------------------------------------------
+
+def metal2_pitch():
+    """x pitch of the flow's Metal2 tracks on this platform."""
+    path = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "make_tracks.tcl"
+    found = re.search(r"make_tracks\s+Metal2\s.*-x_pitch\s+([0-9.]+)", path.read_text())
+    assert found, "no Metal2 line in %s" % path
+    return round(float(found.group(1)) * 1000)
+
+
+def test_every_pin_bar_takes_a_via_in_every_x_phase(rules, template, bands):
+    made = plan.make_plan(read_order("b_c_a_d"), rules, template, bands)
+    via = rule_nm(rules, "V1.a")
+    height = via + 2 * rule_nm(rules, "V1.c1")
+    side = via + 2 * rule_nm(rules, "V1.c")
+    pitch = metal2_pitch()
+    assert made["pins"]
+    for pin in made["pins"]:
+        x0, y0, x1, y1 = (round(value * 1000) for value in pin["rect"])
+        assert y1 - y0 >= height, pin
+        # via centres may lie anywhere in a window of this length
+        assert (x1 - x0) - side >= pitch, pin

@@ -59,6 +59,7 @@ class Dimensions:
         self.m1_enclosure = rule("M1.c")
         self.via = rule("V1.a")
         self.via_enclosure = rule("V1.c")
+        self.via_endcap = rule("V1.c1")
         self.psd_enclosure = rule("pSD.c")
 
         site = self.template["site"]
@@ -82,7 +83,9 @@ class Dimensions:
 
         self.track_pitch = self.m1_width + self.m1_space
         self.contact_pad = (self.contact + 2 * self.m1_endcap, self.contact + 2 * self.m1_enclosure)
-        self.pin_height = max(self.via + 2 * self.via_enclosure, self.contact_pad[1])
+        # A pin bar takes a Via1 with its endcap above and below, so the via can
+        # slide along the bar with only V1.c at its sides.
+        self.pin_height = max(self.via + 2 * self.via_endcap, self.contact_pad[1])
 
         # side margin: half a spacing rule to the boundary, and the pSD enclosure
         activ_margin = max(self.high(self.activ_space), self.psd_enclosure - self.psd_overhang)
