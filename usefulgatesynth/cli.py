@@ -2,7 +2,6 @@
 # cli.py  Command line of usefulgatesynth
 # ----------------------------------------------------------------------
 import argparse
-import json
 import os
 import subprocess
 import sys
@@ -11,6 +10,7 @@ from pathlib import Path
 
 from usefulgatesynth import catalog, datasheet, ordering, plan, schematic, tech, verilog
 from usefulgatesynth.errors import UsefulError
+from usefulgatesynth.generated import generated_json, write_text
 from usefulgatesynth.expr import parse
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -57,11 +57,6 @@ def klayout(script, **variables):
         raise UsefulError("%s failed:\n%s%s" % (script, result.stdout, result.stderr))
 
 
-def write_json(data, path):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
-
-
 def build_cell(entry, out):
     """Steps 2 to 7 for one cell; nothing is written unless all of them succeed."""
     rules, template, bands = technology()
@@ -92,7 +87,8 @@ def build_cell(entry, out):
                 template=TEMPLATE, out=scratch / "cell.lef")
         for key in paths:
             paths[key].parent.mkdir(parents=True, exist_ok=True)
-        write_json(order, paths["order"])
+        write_text(paths["order"], generated_json(
+            "python -m usefulgatesynth build (usefulgatesynth/ordering.py)", order))
         os.replace(scratch / "cell.cdl", paths["schematic"])
         os.replace(scratch / "plan.json", paths["plan"])
         os.replace(scratch / "cell.gds", paths["gds"])

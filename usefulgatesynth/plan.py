@@ -3,12 +3,12 @@
 # ----------------------------------------------------------------------
 import heapq
 import itertools
-import json
 from dataclasses import dataclass, field
 
 import networkx as nx
 
 from usefulgatesynth.errors import UsefulError
+from usefulgatesynth.generated import generated_json, write_text
 
 RAILS = {"n": "VSS", "p": "VDD"}
 
@@ -678,9 +678,5 @@ def make_plan(order, rules, template, bands, iterations=80):
 
 
 def write_plan(plan, path):
-    text = json.dumps(plan, indent=1, sort_keys=True)
-    head = '{"generator": "%s",' % plan["generator"]
-    body = json.dumps({k: v for k, v in plan.items() if k != "generator"}, indent=1, sort_keys=True)
-    with open(path, "w") as handle:
-        handle.write(head + "\n" + body[1:].lstrip("\n") + "\n")
-    return text
+    body = {key: value for key, value in plan.items() if key != "generator"}
+    return write_text(path, generated_json(plan["generator"], body))

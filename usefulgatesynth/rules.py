@@ -9,6 +9,7 @@ from decimal import Decimal
 from pathlib import Path
 
 from usefulgatesynth.errors import UsefulError
+from usefulgatesynth.generated import generated_json, write_text
 
 GENERATOR = "python -m usefulgatesynth rules (usefulgatesynth/rules.py); do not edit"
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -268,19 +269,11 @@ def collect(kit):
 
 def render(kit, rules):
     body = {"kit": Path(kit).absolute().name, "grid": rules["grid"]["value"], "rules": rules}
-    text = json.dumps(body, indent=2, sort_keys=True)
-    return "{" + json.dumps("generator") + ": " + json.dumps(GENERATOR) + ",\n" + text[2:] + "\n"
+    return generated_json(GENERATOR, body)
 
 
 def generate(kit, out):
-    text = render(kit, collect(kit))
-    out = Path(out)
-    try:
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(text, encoding="utf-8")
-    except OSError as error:
-        raise UsefulError(f"cannot write {out}: {error.strerror}")
-    return text
+    return write_text(out, render(kit, collect(kit)))
 
 
 # ----------------------------------------------------------------------

@@ -152,3 +152,4 @@ def pitches(rules) -> dict:
     uncontacted = rule["Cnt.a"] + 2 * rule["Cnt.d"] + rule["Gat.b"]
     return {"contacted": contacted / 1000, "break": broken / 1000,
             "uncontacted": uncontacted / 1000}
+

@@ -14,6 +14,7 @@ import klayout.db as db
 
 from usefulgatesynth import rules
 from usefulgatesynth.errors import UsefulError
+from usefulgatesynth.generated import generated_json, write_text
 
 GENERATOR = "python -m usefulgatesynth template (usefulgatesynth/template.py); do not edit"
 DEFAULT_OUT = rules.REPOSITORY / "tech" / "sg13g2_template.json"
@@ -552,19 +553,11 @@ def build(kit, gds=None, cells=None):
 
 
 def render(template):
-    text = json.dumps(template, indent=2, sort_keys=True)
-    return "{" + json.dumps("generator") + ": " + json.dumps(GENERATOR) + ",\n" + text[2:] + "\n"
+    return generated_json(GENERATOR, template)
 
 
 def generate(kit, out, gds=None):
-    text = render(build(kit, gds))
-    out = Path(out)
-    try:
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(text, encoding="utf-8")
-    except OSError as error:
-        raise UsefulError(f"cannot write {out}: {error.strerror}")
-    return text
+    return write_text(out, render(build(kit, gds)))
 
 
 # ----------------------------------------------------------------------
