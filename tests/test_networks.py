@@ -30,7 +30,8 @@ def shape(node):
 # ----------------------------------------------------------------------
 
 def test_pun_of_worked_example():
-    # Exercise 21, section 1: PUN is D in series with (A parallel (B series C))
+    # 'Exercise 21: complex gate D plus A times (B plus C), sizing and Elmore delays', section 1:
+    # the PUN is D in series with (A parallel (B series C))
     pun = dual(parse(WORKED))
     assert shape(pun) == ("series", ["D", ("parallel", ["A", ("series", ["B", "C"])])])
 

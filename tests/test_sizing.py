@@ -23,7 +23,8 @@ def sized(expression, drive=1, rows=1, **options):
 # ----------------------------------------------------------------------
 
 def test_paths_match_exercise_21():
-    # Exercise 21, section 2: Zn 2 for A, B, C and 1 for D; Zp 3r for D, B, C and 2r for A
+    # 'Exercise 21: complex gate D plus A times (B plus C), sizing and Elmore delays', section 2:
+    # Zn 2 for A, B, C and 1 for D; Zp 3r for D, B, C and 2r for A
     tree = parse(CASE["expression"])
     assert longest_paths(tree) == {"D": 1, "A": 2, "B": 2, "C": 2}
     assert longest_paths(dual(tree)) == {"D": 3, "A": 2, "B": 3, "C": 3}
