@@ -2,7 +2,6 @@
 # plan.py  Column geometry, Metal1 routing and pins of a cell
 # ----------------------------------------------------------------------
 import heapq
-import itertools
 from dataclasses import dataclass, field
 
 import networkx as nx
@@ -149,10 +148,6 @@ class Dimensions:
 # Columns, gaps and diffusion
 # ======================================================================
 
-def gap_nets(entry):
-    return entry if len(entry) == 2 else [entry[0], entry[0]]
-
-
 def needs_contact(order):
     """Which gap sides carry a diffusion contact, per network."""
     result = {}
@@ -171,17 +166,6 @@ def needs_contact(order):
             flags.append(sides)
         result[side] = flags
     return result
-
-
-@dataclass
-class Layout:
-    dims: Dimensions
-    order: dict
-    gates: list = field(default_factory=list)
-    gap_kind: list = field(default_factory=list)
-    columns: list = field(default_factory=list)
-    activ: dict = field(default_factory=dict)
-    width: int = 0
 
 
 def place_columns(dims, order):
@@ -258,10 +242,8 @@ def activ_rects(dims, order, gates, kinds):
         extents = [finger_extent(dims, side, width) for width in widths]
         for index in range(ncols):
             low, high = extents[index]
-            left = right = None
-            # left end
             gap = order["gaps"][side][index]
-            if index == 0 or len(gap) == 2 or kinds[index] == "break" and len(gap) == 2:
+            if index == 0 or len(gap) == 2:
                 left = gates[index] - dims.end_left
             else:
                 neighbour = widths[index - 1]
