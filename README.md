@@ -8,7 +8,7 @@ Two commands set up and exercise a fresh machine from the repository root.
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages of `requirements.txt` and builds the default cell set of `cells/catalog.toml` into `build/` |
+| `make` | installs the Python packages of `requirements.txt` and builds the default cell set (the Makefile's `CELLS`, now us_oa211oi_1) into `build/` |
 | `make check` | runs everything CI runs: the unit tests, the build and `signoff run signoff/usefulgatesynth.toml` |
 
 `.ci/run` installs what it uses and calls `make check`.
