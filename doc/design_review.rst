@@ -127,7 +127,7 @@ The design changes above (the double-height pMOS, the energy rule, the side-stat
      - Already handled. Extra contacts are added after routing, only on nodes that are free or hold the same net.
      - ``tests/test_plan.py`` (router checks of node ownership) and signoff lvs.
    * - 3
-     - One group per arc with the fastest state cannot hold both edges. In us_o22ai_1 (A1, A2 low) the fastest state for Y falling is B1 = B2 = 1 and for Y rising B1 = 1, B2 = 0, so one ``when`` makes the rise 7 to 9% slow.
+     - One group per arc with the fastest state cannot hold both edges. In us_o22ai_1 (A1, A2 low) the fastest state for Y falling is B1 = B2 = 1 and for Y rising B1 = 1, B2 = 0, so one ``when`` makes the rise 7 to 9% slow in a schematic-level ngspice run made for the review and not kept.
      - degrades a figure
      - One timing group per sensitising state, as the kit writes (section 2, case 4).
      - ``brief:fastest_side_state``.

@@ -12,6 +12,9 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from usefulgatesynth import datasheet
+from usefulgatesynth.errors import UsefulError
+
 ROOT = Path(__file__).parent.parent
 REFUSALS = tomllib.loads((ROOT / "tests" / "cases" / "cli_refusals.toml").read_text())["case"]
 WORKED = "!(D | A & (B | C))"
@@ -130,3 +133,18 @@ def test_cell_writes_every_view_and_a_summary(tmp_path):
     assert "MACRO us_oa211oi_1" in (out / VIEWS["lef"]).read_text()
     assert ".SUBCKT us_oa211oi_1 Y A B C D VDD VSS" in (out / VIEWS["schematic"]).read_text()
     assert "module us_oa211oi_1" in (out / VIEWS["verilog"]).read_text()
+
+
+def test_missing_klayout_is_a_clear_refusal(tmp_path):
+    environment = dict(os.environ, PATH=str(tmp_path))
+    result = subprocess.run(
+        [sys.executable, "-m", "usefulgatesynth", "build", "us_oa211oi_1", "--out", str(tmp_path / "out")],
+        cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "klayout is not on PATH" in result.stderr
+    assert not (tmp_path / "out" / "gds").exists()
+
+
+def test_missing_kit_lef_is_refused(tmp_path):
+    with pytest.raises(UsefulError, match="does not exist"):
+        datasheet.lef_macros(tmp_path / "nokit.lef")

@@ -52,7 +52,10 @@ def klayout(script, **variables):
     command = ["klayout", "-b", "-r", str(ROOT / "layout" / script)]
     for name, value in variables.items():
         command += ["-rd", "%s=%s" % (name, value)]
-    result = subprocess.run(command, capture_output=True, text=True)
+    try:
+        result = subprocess.run(command, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise UsefulError("klayout is not on PATH, so %s cannot run" % script) from None
     if result.returncode != 0:
         raise UsefulError("%s failed:\n%s%s" % (script, result.stdout, result.stderr))
 

@@ -13,6 +13,8 @@ def lef_macros(path):
     """SIZE and pin antenna areas of every MACRO in a LEF file."""
     macros = {}
     name = pin = None
+    if not os.path.isfile(path):
+        raise UsefulError("LEF file %s does not exist" % path)
     with open(path) as handle:
         for line in handle:
             words = line.split()
