@@ -8,16 +8,18 @@ RULES   := tech/sg13g2_rules.json
 TEMPLATE:= tech/sg13g2_template.json
 SOURCES := $(wildcard usefulgatesynth/*.py usefulgatesynth/templates/*.j2 layout/*.rb) cells/catalog.toml
 
-.PHONY: all install cells test signoff check views tech clean
+.PHONY: all install cells test signoff cases check views tech clean
 .DELETE_ON_ERROR:
 
 all: install cells
 
 install: build/.installed
 
+# editable, so the installed command finds tech/ and cells/ in this tree
 build/.installed: requirements.txt pyproject.toml
 	mkdir -p build
 	$(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -m pip install --quiet -e .
 	touch $@
 
 # ======================================================================
@@ -59,7 +61,13 @@ signoff: cells
 	signoff run $(CONFIG) | tee build/signoff.out
 	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-check: all test signoff
+# cells with repeated inputs, judged in a test configuration outside the library
+cases: build/.installed
+	$(PYTHON) -m usefulgatesynth build x_lit_1 x_carry_1 --catalog tests/cases/repeated_inputs.toml --out build/cases
+	signoff run tests/signoff/repeated_inputs.toml --only drc,lvs,lef,logic | tee build/cases/signoff.out
+	@tail -n 1 build/cases/signoff.out | grep -Eq '^SIGNOFF PARTIAL'
+
+check: all test signoff cases
 
 clean:
 	rm -rf build

@@ -1,9 +1,12 @@
 # ----------------------------------------------------------------------
 # test_cli.py  Exit status, messages and views of the command line
 # ----------------------------------------------------------------------
+import hashlib
+import importlib
 import json
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -12,11 +15,14 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from usefulgatesynth import datasheet
+from usefulgatesynth import cli, datasheet, ordering
 from usefulgatesynth.errors import UsefulError
+from usefulgatesynth.expr import parse
 
 ROOT = Path(__file__).parent.parent
 REFUSALS = tomllib.loads((ROOT / "tests" / "cases" / "cli_refusals.toml").read_text())["case"]
+REQUESTS = tomllib.loads((ROOT / "tests" / "cases" / "cli_requests.toml").read_text())["case"]
+LIMITS = tomllib.loads((ROOT / "tests" / "cases" / "cli_limits.toml").read_text())["case"]
 WORKED = "!(D | A & (B | C))"
 VIEWS = {
     "order": "order/us_oa211oi_1.json",
@@ -36,6 +42,20 @@ def run(folder, *arguments):
 
 def written_files(folder):
     return sorted(str(path.relative_to(folder)) for path in folder.rglob("*") if path.is_file())
+
+
+def run_here(folder, monkeypatch, capsys, *arguments):
+    """The command line run in this process, for refusals that need no drawing."""
+    monkeypatch.chdir(folder)
+    status = cli.main(list(arguments))
+    captured = capsys.readouterr()
+    return status, captured.out, captured.err
+
+
+def snapshot(folder):
+    """Every file and folder under folder, files with their SHA-256."""
+    return {str(path.relative_to(folder)): hashlib.sha256(path.read_bytes()).hexdigest()
+            if path.is_file() else "folder" for path in folder.rglob("*")}
 
 
 # ----------------------------------------------------------------------
@@ -105,6 +125,7 @@ def test_cell_writes_every_view_and_a_summary(tmp_path):
     assert set(VIEWS.values()) <= set(listed)
     for view in VIEWS.values():
         assert (out / view).stat().st_size > 0, view
+    assert sorted(path.name for path in out.iterdir()) == ["cdl", "doc", "gds", "lef", "order", "plan", "verilog"]
 
     order = json.loads((out / VIEWS["order"]).read_text())
     cell_plan = json.loads((out / VIEWS["plan"]).read_text())
@@ -148,3 +169,239 @@ def test_missing_klayout_is_a_clear_refusal(tmp_path):
 def test_missing_kit_lef_is_refused(tmp_path):
     with pytest.raises(UsefulError, match="does not exist"):
         datasheet.lef_macros(tmp_path / "nokit.lef")
+
+
+def test_datasheet_lef_reader_skips_property_definitions():
+    macros = datasheet.lef_macros(ROOT / "tests" / "cases" / "names_kit.lef")
+    assert sorted(macros) == ["sg13g2_inv_1", "sg13g2_nand2_1"]
+    assert macros["sg13g2_nand2_1"]["size"] == (1.44, 3.78)
+
+
+@pytest.mark.parametrize("line", ["SIZE 1.44 3.78 ;", "SIZE 1.44 BY ;", "SIZE wide BY 3.78 ;"])
+def test_datasheet_lef_reader_refuses_a_garbled_size(tmp_path, line):
+    text = (ROOT / "tests" / "cases" / "names_kit.lef").read_text().replace("SIZE 1.44 BY 3.78 ;", line)
+    path = tmp_path / "garbled.lef"
+    path.write_text(text)
+    with pytest.raises(UsefulError, match="line [0-9]+: cannot read 'SIZE"):
+        datasheet.lef_macros(path)
+
+
+# ----------------------------------------------------------------------
+# Names and options
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("case", REQUESTS, ids=[case["label"] for case in REQUESTS])
+def test_cell_request_refusal_exits_2(tmp_path, monkeypatch, capsys, case):
+    status, stdout, stderr = run_here(tmp_path, monkeypatch, capsys, "cell", *case["arguments"],
+                                      "--out", str(tmp_path / "out"))
+    assert status == 2, stderr
+    assert stderr.startswith("usefulgatesynth: ") and stderr.count("usefulgatesynth") == 1
+    for words in case["words"]:
+        assert words in stderr
+    assert stdout == ""
+    assert list(tmp_path.iterdir()) == []
+
+
+def request(*arguments):
+    return cli.cell_request(cli.make_parser().parse_args(["cell", *arguments]))
+
+
+def test_requests_just_inside_the_limits_pass():
+    assert request("--expr", "!(A & B)", "--drive", "4", "--name", "us_nand2_4").drive == 4
+    assert request("--expr", "!(A & B)", "--drive", "1", "--name", "us_nand2_1x").drive == 1
+    assert request("--expr", "!(A & B)", "--rows", "2", "--name", "us_nand2_2x").rows == 2
+    nand6 = request("--expr", "!(A & B & C & D & E & F)", "--name", "us_nand6_1x")
+    assert nand6.inputs == ("A", "B", "C", "D", "E", "F")
+    assert request("--expr", "!(N & P1A | YB)", "--late", "YB", "--name", "us_nets_1").late == "YB"
+
+
+def test_request_equal_to_a_catalogue_cell_takes_its_entry():
+    entry = request("--expr", "!(D|A&(B|C))", "--inputs", "A B C D", "--name", "us_oa211oi_1")
+    assert (entry.expression, entry.nearest) == ("!(D | A & (B | C))", "sg13g2_a21oi_1")
+
+
+def test_argument_error_has_one_prefix(tmp_path):
+    result = run(tmp_path, "cell", "--expr", "!(A & B)", "--name", "us_nand2_1x", "--drive", "x")
+    assert result.returncode == 2
+    assert result.stderr == "usefulgatesynth cell: argument --drive: invalid int value: 'x'\n"
+    result = run(tmp_path)
+    assert result.returncode == 2
+    assert result.stderr == "usefulgatesynth: the following arguments are required: command\n"
+    assert written_files(tmp_path) == []
+
+
+# ----------------------------------------------------------------------
+# Size limits
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("case", LIMITS, ids=[case["label"] for case in LIMITS])
+def test_limit_refusal_exits_2(tmp_path, case):
+    result = run(tmp_path, "cell", *case["arguments"], "--out", str(tmp_path / "out"))
+    assert result.returncode == 2, result.stderr
+    for words in case["words"]:
+        assert words in result.stderr
+    assert "Traceback" not in result.stderr
+    assert result.stdout == ""
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_size_just_inside_each_limit_passes():
+    assert ordering.check_size(parse("!(A & B & C & D & E & F)")) == 720
+    assert ordering.check_size(parse("!(A & B & C & D & E & F)"), late="F") == 120
+    assert ordering.check_size(parse("!(A & B | C & (A | B))")) == 16
+    assert ordering.check_size(parse("!(A & B | C & D | E & A)")) == 48
+    assert ordering.check_size(parse("!((A | B | C) & D | A & B & C)")) == 144
+
+
+def test_size_just_past_each_limit_fails(monkeypatch):
+    with pytest.raises(ordering.OrderError, match="8 input occurrences.*limit is 7"):
+        ordering.check_size(parse("!(A & B | C & D | E & F | A & B)"))
+    with pytest.raises(ordering.OrderError, match="1440 combinations of series orders; the limit is 720"):
+        ordering.check_size(parse("!(A & B & C & D & E & F | A)"))
+    with pytest.raises(ordering.OrderError, match="has 7 inputs.*limit is 6"):
+        ordering.check_size(parse("!(A & B & C & D & E & F & G)"))
+    monkeypatch.setattr(ordering, "COMBINATION_LIMIT", 719)
+    with pytest.raises(ordering.OrderError, match="720 combinations of series orders; the limit is 719"):
+        ordering.check_size(parse("!(A & B & C & D & E & F)"))
+    assert ordering.check_size(parse("!(A & B & C & D & E & F)"), late="A") == 120
+
+
+def test_order_cell_refuses_before_sizing(monkeypatch):
+    def never(*arguments, **options):
+        raise AssertionError("sized a gate past the limits")
+
+    monkeypatch.setattr(ordering, "size", never)
+    entry = cli.catalog.Entry("us_big_1", "!(A & B | C & D | E & F | A & B)", ("A", "B", "C", "D", "E", "F"),
+                              1, 1, "", "", "")
+    with pytest.raises(ordering.OrderError, match="8 input occurrences"):
+        ordering.order_cell(entry)
+
+
+def test_double_height_is_refused_before_the_search(tmp_path, monkeypatch, capsys):
+    searched = []
+    monkeypatch.setattr(ordering, "choose", lambda *arguments, **options: searched.append(1))
+    status, stdout, stderr = run_here(tmp_path, monkeypatch, capsys, "cell", "--expr", "!(A & B & C & D & E & F)",
+                                      "--rows", "2", "--name", "us_nand6_2", "--out", str(tmp_path / "out"))
+    assert status == 2
+    assert "us_nand6_2 spans 2 rows" in stderr and stdout == ""
+    assert searched == []
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_build_of_a_double_height_cell_exits_2(tmp_path):
+    result = run(tmp_path, "build", "us_nand4_4", "--out", str(tmp_path / "out"))
+    assert result.returncode == 2
+    assert "us_nand4_4 spans 2 rows" in result.stderr and "Traceback" not in result.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+# ----------------------------------------------------------------------
+# Output folder and catalogue files
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("where, words", [
+    ("file", "is a file"),
+    ("file/views", "lies under the file"),
+    ("/proc/usefulgatesynth", "cannot use /proc/usefulgatesynth as the output folder"),
+])
+def test_unusable_output_folder_is_refused_before_drawing(tmp_path, where, words):
+    (tmp_path / "file").write_text("not a folder\n")
+    # without klayout on PATH a check made after drawing would report klayout instead
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), PATH=str(tmp_path))
+    result = subprocess.run(
+        [sys.executable, "-m", "usefulgatesynth", "cell", "--expr", WORKED, "--name", "us_oa211oi_5",
+         "--out", where], capture_output=True, text=True, cwd=tmp_path, env=environment)
+    assert result.returncode == 2, result.stderr
+    assert words in result.stderr and "Traceback" not in result.stderr
+    assert written_files(tmp_path) == ["file"]
+    assert (tmp_path / "file").read_text() == "not a folder\n"
+
+
+def test_refusal_after_making_the_output_folder_removes_it(tmp_path):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), PATH=str(tmp_path))
+    result = subprocess.run(
+        [sys.executable, "-m", "usefulgatesynth", "cell", "--expr", "!(A & B)", "--name", "us_nand2_1x",
+         "--out", "new/views"], capture_output=True, text=True, cwd=tmp_path, env=environment)
+    assert result.returncode == 2
+    assert "klayout is not on PATH" in result.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("catalogue, words", [
+    (".", "a folder, not a catalogue file"),
+    ("tests/cases/catalog_latin1.toml", "not UTF-8 text"),
+])
+def test_unreadable_catalogue_exits_2(tmp_path, catalogue, words):
+    result = run(tmp_path, "build", "us_nand2_1", "--catalog", str(ROOT / catalogue), "--out", str(tmp_path / "out"))
+    assert result.returncode == 2
+    assert words in result.stderr and "Traceback" not in result.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+# ----------------------------------------------------------------------
+# Refusals leave an earlier build alone
+# ----------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def earlier_build(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("earlier")
+    result = run(folder, "build", "us_oa211oi_1")
+    assert result.returncode == 0, result.stderr
+    return folder / "build"
+
+
+def copy_of(earlier_build, tmp_path):
+    shutil.copytree(earlier_build, tmp_path / "build")
+    before = snapshot(tmp_path / "build")
+    assert set(VIEWS.values()) <= set(before)
+    return before
+
+
+def test_missing_nearest_kit_cell_leaves_build_unchanged(tmp_path, earlier_build):
+    before = copy_of(earlier_build, tmp_path)
+    text = (ROOT / "cells" / "catalog.toml").read_text()
+    (tmp_path / "catalog.toml").write_text(text.replace('"sg13g2_a21oi_1"', '"sg13g2_nothere_1"', 1))
+    result = run(tmp_path, "build", "us_oa211oi_1", "--catalog", "catalog.toml")
+    assert result.returncode == 2
+    assert "sg13g2_nothere_1" in result.stderr and "Traceback" not in result.stderr
+    assert snapshot(tmp_path / "build") == before
+
+
+def test_missing_kit_leaves_build_unchanged(tmp_path, earlier_build):
+    before = copy_of(earlier_build, tmp_path)
+    environment = dict(os.environ, PYTHONPATH=str(ROOT), PDK_ROOT="/nonexistent")
+    result = subprocess.run([sys.executable, "-m", "usefulgatesynth", "build", "us_oa211oi_1"],
+                            capture_output=True, text=True, cwd=tmp_path, env=environment)
+    assert result.returncode == 2
+    assert "kit LEF /nonexistent/ihp-sg13g2/" in result.stderr and "does not exist" in result.stderr
+    assert snapshot(tmp_path / "build") == before
+
+
+def test_failure_after_drawing_leaves_build_unchanged(tmp_path, earlier_build, monkeypatch, capsys):
+    before = copy_of(earlier_build, tmp_path)
+
+    def fail(*arguments, **options):
+        raise UsefulError("datasheet refused")
+
+    monkeypatch.setattr(datasheet, "render", fail)
+    status, stdout, stderr = run_here(tmp_path, monkeypatch, capsys, "build", "us_oa211oi_1")
+    assert status == 2 and "datasheet refused" in stderr
+    assert snapshot(tmp_path / "build") == before
+
+
+# ----------------------------------------------------------------------
+# Install
+# ----------------------------------------------------------------------
+
+def test_runs_from_any_folder(tmp_path):
+    result = run(tmp_path, "--help")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.startswith("usage: usefulgatesynth")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_console_script_is_the_command_line():
+    project = tomllib.loads((ROOT / "pyproject.toml").read_text())
+    module, function = project["project"]["scripts"]["usefulgatesynth"].split(":")
+    assert getattr(importlib.import_module(module), function) is cli.main
+    assert "$(PYTHON) -m pip install --quiet -e ." in (ROOT / "Makefile").read_text()

@@ -111,3 +111,9 @@ def test_non_inverting_suggestion_is_itself_accepted():
     suggestion = str(caught.value).split("write ")[1].split(" with ")[0]
     tree = parse(suggestion)
     assert shape(tree) == ("series", ["AN", "BN"])
+
+
+def test_leaves_count_every_occurrence():
+    tree = parse("!(A & B | C & (A | B))")
+    assert len(tree.leaves()) == 5
+    assert tree.inputs() == ["A", "B", "C"]

@@ -3,16 +3,17 @@
 # ----------------------------------------------------------------------
 from __future__ import annotations
 
-import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from usefulgatesynth import names
 from usefulgatesynth.errors import UsefulError
 from usefulgatesynth.expr import ExpressionError, parse
+from usefulgatesynth.ordering import check_size
 
 KEYS = ("name", "expression", "inputs", "drive", "rows", "late", "nearest", "release")
-CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+DRIVE_LIMIT = 4
 
 
 class CatalogError(UsefulError):
@@ -30,6 +31,20 @@ class Entry:
     nearest: str
     release: str
 
+    def same_cell(self, other: Entry) -> bool:
+        """Same function, port order, drive, rows and late input; white space ignored."""
+        return ("".join(self.expression.split()) == "".join(other.expression.split())
+                and tuple(self.inputs) == tuple(other.inputs)
+                and (self.drive, self.rows, self.late) == (other.drive, other.rows, other.late))
+
+
+def check_late(tree, late: str) -> None:
+    """Refuse a late input that appears more than once in the expression."""
+    count = sum(1 for leaf in tree.leaves() if leaf.name == late)
+    if late and count > 1:
+        raise CatalogError(f"late input {late} appears {count} times; only an input that appears "
+                           "once can be kept nearest the output in every series group")
+
 
 def _text(cell: str, table: dict, key: str, empty: bool = False) -> str:
     value = table[key]
@@ -38,9 +53,9 @@ def _text(cell: str, table: dict, key: str, empty: bool = False) -> str:
     return value
 
 
-def _entry(index: int, table) -> Entry:
+def _entry(index: int, table, kit) -> Entry:
     if not isinstance(table, dict):
-        raise CatalogError(f"cell {index + 1}: expected a [[cell]] table, got {table!r}")
+        raise CatalogError(f"cell number {index + 1}: expected a [[cell]] table, got {table!r}")
     cell = table.get("name") if isinstance(table.get("name"), str) else f"number {index + 1}"
 
     unknown = sorted(set(table) - set(KEYS))
@@ -51,16 +66,19 @@ def _entry(index: int, table) -> Entry:
         raise CatalogError(f"cell {cell}: missing key '{missing[0]}'")
 
     name = _text(cell, table, "name")
-    if not CELL_NAME.fullmatch(name):
-        raise CatalogError(f"cell {name}: 'name' must be letters, digits and underscores")
+    try:
+        names.check_cell_name(name, kit)
+    except names.NamingError as error:
+        raise CatalogError(f"cell {name}: 'name' refused, {error}") from None
     expression = _text(cell, table, "expression")
     late = _text(cell, table, "late", empty=True)
     nearest = _text(cell, table, "nearest")
     release = _text(cell, table, "release")
 
     drive = table["drive"]
-    if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
-        raise CatalogError(f"cell {name}: 'drive' must be a positive integer, got {drive!r}")
+    if isinstance(drive, bool) or not isinstance(drive, int) or not 1 <= drive <= DRIVE_LIMIT:
+        raise CatalogError(f"cell {name}: 'drive' must be a positive integer of at most "
+                           f"{DRIVE_LIMIT}, got {drive!r}")
     rows = table["rows"]
     if isinstance(rows, bool) or rows not in (1, 2):
         raise CatalogError(f"cell {name}: 'rows' must be 1 or 2, got {rows!r}")
@@ -77,19 +95,41 @@ def _entry(index: int, table) -> Entry:
         raise CatalogError(
             f"cell {name}: 'inputs' {inputs} differs from the expression's inputs {tree.inputs()}"
         )
+    try:
+        names.check_inputs(inputs)
+    except names.NamingError as error:
+        raise CatalogError(f"cell {name}: 'inputs' refused, {error}") from None
     if late and late not in inputs:
         raise CatalogError(f"cell {name}: 'late' input {late} is not among the inputs {inputs}")
+    try:
+        check_late(tree, late)
+    except CatalogError as error:
+        raise CatalogError(f"cell {name}: {error}") from None
+
+    try:
+        check_size(tree, late)
+    except UsefulError as error:
+        raise CatalogError(f"cell {name}: 'expression' is too large, {error}") from None
+    if nearest not in kit:
+        raise CatalogError(f"cell {name}: 'nearest' {nearest} is not a cell of the kit library")
 
     return Entry(name, expression, tuple(inputs), drive, rows, late, nearest, release)
 
 
-def load(path="cells/catalog.toml") -> list[Entry]:
+def load(path="cells/catalog.toml", kit=None) -> list[Entry]:
+    """Entries of a catalogue; kit holds the kit's cell names, read from its LEF when None."""
     path = Path(path)
     try:
         with path.open("rb") as handle:
             data = tomllib.load(handle)
     except FileNotFoundError:
         raise CatalogError(f"{path}: no such catalogue") from None
+    except IsADirectoryError:
+        raise CatalogError(f"{path}: a folder, not a catalogue file") from None
+    except OSError as error:
+        raise CatalogError(f"{path}: cannot read the catalogue ({error.strerror or error})") from None
+    except UnicodeDecodeError as error:
+        raise CatalogError(f"{path}: not UTF-8 text (byte {error.start + 1})") from None
     except tomllib.TOMLDecodeError as error:
         raise CatalogError(f"{path}: not valid TOML ({error})") from None
 
@@ -100,10 +140,12 @@ def load(path="cells/catalog.toml") -> list[Entry]:
     if not isinstance(cells, list) or not cells:
         raise CatalogError(f"{path}: no [[cell]] entries")
 
+    if kit is None:
+        kit = names.kit_cells()
     entries = []
     seen = set()
     for index, table in enumerate(cells):
-        entry = _entry(index, table)
+        entry = _entry(index, table, kit)
         if entry.name in seen:
             raise CatalogError(f"cell {entry.name}: duplicate 'name'")
         seen.add(entry.name)
@@ -116,3 +158,7 @@ def find(entries: list[Entry], name: str) -> Entry:
         if entry.name == name:
             return entry
     raise CatalogError(f"cell {name}: not in the catalogue")
+
+
+def same_name(entries: list[Entry], name: str) -> Entry | None:
+    return next((entry for entry in entries if entry.name == name), None)

@@ -3,19 +3,45 @@
 # ----------------------------------------------------------------------
 import argparse
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
-from usefulgatesynth import catalog, datasheet, ordering, plan, schematic, tech, verilog
+from usefulgatesynth import catalog, datasheet, names, ordering, plan, schematic, tech, verilog
 from usefulgatesynth.errors import UsefulError
-from usefulgatesynth.generated import generated_json, write_text
 from usefulgatesynth.expr import parse
+from usefulgatesynth.generated import generated_json, write_text
 
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "tech" / "sg13g2_rules.json"
 TEMPLATE = ROOT / "tech" / "sg13g2_template.json"
+CATALOG = ROOT / "cells" / "catalog.toml"
+GENERATOR = "python -m usefulgatesynth build (usefulgatesynth/ordering.py)"
+
+# Orders offered to the planner; the Metal2 fallback may go further down the list
+CANDIDATES = 64
+
+# Views of one cell under the output folder, and their names in the scratch folder
+VIEWS = {
+    "order":     "order/{}.json",
+    "schematic": "cdl/{}.cdl",
+    "plan":      "plan/{}.json",
+    "gds":       "gds/{}.gds",
+    "lef":       "lef/{}.lef",
+    "verilog":   "verilog/{}.v",
+    "datasheet": "doc/cells/{}.md",
+}
+STAGED = {
+    "order":     "order.json",
+    "schematic": "cell.cdl",
+    "plan":      "plan.json",
+    "gds":       "cell.gds",
+    "lef":       "cell.lef",
+    "verilog":   "cell.v",
+    "datasheet": "cell.md",
+}
 
 
 class ArgumentError(UsefulError):
@@ -28,7 +54,7 @@ class Parser(argparse.ArgumentParser):
 
 
 # ======================================================================
-# Steps
+# Checks before the search
 # ======================================================================
 
 def technology():
@@ -37,15 +63,119 @@ def technology():
     return rules, template, tech.bands(rules, template)
 
 
+def preflight(entry, template):
+    """Refusals of a cell that need neither the search nor the drawing; returns the kit LEF."""
+    if entry.rows != 1:
+        raise UsefulError("%s spans %d rows; double-height cells are not drawn yet"
+                          % (entry.name, entry.rows))
+    kit_lef = names.kit_lef(template)
+    if entry.nearest and entry.nearest not in names.kit_cells(kit_lef):
+        raise UsefulError("the nearest kit cell %s of %s is not in the kit LEF %s"
+                          % (entry.nearest, entry.name, kit_lef))
+    return kit_lef
+
+
+def cell_request(arguments):
+    """The catalogue entry a cell command asks for, after every check of its options."""
+    tree = parse(arguments.expr)
+
+    # inputs
+    if arguments.inputs is None:
+        inputs = tree.inputs()
+    else:
+        inputs = arguments.inputs.split()
+        if not inputs:
+            raise UsefulError("--inputs is empty; leave it out to take the inputs in expression order")
+    repeated = [name for name in dict.fromkeys(inputs) if inputs.count(name) > 1]
+    if repeated:
+        raise UsefulError("--inputs names %s more than once" % " ".join(repeated))
+    if sorted(inputs) != sorted(tree.inputs()):
+        raise UsefulError("--inputs %s differs from the expression's inputs %s"
+                          % (" ".join(inputs), " ".join(tree.inputs())))
+    names.check_inputs(inputs)
+
+    # late input, drive and rows
+    late = arguments.late
+    if late is None:
+        late = ""
+    elif not late.strip():
+        raise UsefulError("--late is empty; leave it out when no input arrives late")
+    elif late not in inputs:
+        raise UsefulError("--late %s is not an input of the expression" % late)
+    catalog.check_late(tree, late)
+    if not 1 <= arguments.drive <= catalog.DRIVE_LIMIT:
+        raise UsefulError("--drive must be 1 to %d, got %d" % (catalog.DRIVE_LIMIT, arguments.drive))
+    if arguments.rows not in (1, 2):
+        raise UsefulError("--rows must be 1 or 2, got %d" % arguments.rows)
+    ordering.check_size(tree, late)
+
+    # cell name
+    name = arguments.name
+    names.check_cell_name(name, names.kit_cells())
+    request = catalog.Entry(name, arguments.expr, tuple(inputs), arguments.drive,
+                            arguments.rows, late, "", "")
+    known = catalog.same_name(catalog.load(CATALOG), name)
+    if known is None:
+        return request
+    if not known.same_cell(request):
+        raise UsefulError(
+            "cell name %s is taken by the catalogue cell %s (inputs %s, drive %d, rows %d%s); "
+            "build it with 'build %s' or choose another name"
+            % (name, known.expression, " ".join(known.inputs), known.drive, known.rows,
+               ", late " + known.late if known.late else "", known.name))
+    return known
+
+
+# ======================================================================
+# Output folder
+# ======================================================================
+
+def remove_empty(folders):
+    for folder in folders:
+        try:
+            folder.rmdir()
+        except OSError:
+            break
+
+
+def open_output(out):
+    """Create the output folder and a scratch folder in it; returns the scratch and the folders made."""
+    made = []
+    folder = out.absolute()
+    while not folder.exists() and folder.parent != folder:
+        made.append(folder)
+        folder = folder.parent
+    if not folder.is_dir() and not made:
+        raise UsefulError("output folder %s is a file" % out)
+    if not folder.is_dir():
+        raise UsefulError("output folder %s lies under the file %s" % (out, folder))
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+        scratch = Path(tempfile.mkdtemp(prefix=".scratch-", dir=out))
+    except OSError as error:
+        remove_empty(made)
+        raise UsefulError("cannot use %s as the output folder: %s" % (out, error.strerror or error)) from None
+    return scratch, made
+
+
+def move_into_place(staged, placed):
+    for key, path in placed.items():
+        if path.is_dir():
+            raise UsefulError("cannot write the %s view: %s is a folder" % (key, path))
+        path.parent.mkdir(parents=True, exist_ok=True)
+    for key, path in placed.items():
+        os.replace(staged[key], path)
+
+
+# ======================================================================
+# Steps
+# ======================================================================
+
 def order_entry(entry, rules, template, bands):
     """Networks, sizing and gate order of one catalogue entry, best first."""
     inverter = {"n": template["inv_1"]["wn"], "p": template["inv_1"]["wp"]}
     floor = rules.value("Cnt.a") + 2 * rules.value("Cnt.c")
-    orders = ordering.order_cell(entry, inv=inverter, bands=bands, floor=floor, grid=rules.grid)
-    if entry.rows != 1:
-        raise UsefulError("%s spans %d rows; double-height cells are not drawn yet"
-                          % (entry.name, entry.rows))
-    return orders
+    return ordering.order_cell(entry, inv=inverter, bands=bands, floor=floor, grid=rules.grid)
 
 
 def klayout(script, **variables):
@@ -61,46 +191,44 @@ def klayout(script, **variables):
 
 
 def build_cell(entry, out):
-    """Steps 2 to 7 for one cell; nothing is written unless all of them succeed."""
+    """Steps 2 to 7 for one cell; no view is moved into out unless all of them succeed."""
     rules, template, bands = technology()
-    orders = order_entry(entry, rules, template, bands)
-    cell_plan = plan.make_plan(orders[0].to_json(), rules, template, bands)
-    chosen = orders[cell_plan["order_rank"]]
-    order = chosen.to_json(alternatives=False)
-    cdl_text = schematic.render_cdl(chosen)
-    verilog_text = verilog.render_verilog(entry.name, entry.expression, entry.inputs)
+    kit_lef = preflight(entry, template)
+    out = Path(out)
+    scratch, made = open_output(out)
+    staged = {key: scratch / name for key, name in STAGED.items()}
+    placed = {key: out / view.format(entry.name) for key, view in VIEWS.items()}
+    finished = False
+    try:
+        # order, plan and text views
+        orders = order_entry(entry, rules, template, bands)
+        offered = orders[0].to_json(alternatives=False)
+        offered["alternatives"] = [order.to_json(alternatives=False) for order in orders[1:CANDIDATES]]
+        cell_plan = plan.make_plan(offered, rules, template, bands)
+        chosen = orders[cell_plan["order_rank"]]
+        order = chosen.to_json(alternatives=False)
+        write_text(staged["order"], generated_json(GENERATOR, order))
+        plan.write_plan(cell_plan, staged["plan"])
+        staged["schematic"].write_text(schematic.render_cdl(chosen))
+        staged["verilog"].write_text(verilog.render_verilog(entry.name, entry.expression, entry.inputs))
 
-    # draw and abstract in a scratch folder, then move everything into place
-    paths = {
-        "order": out / "order" / (entry.name + ".json"),
-        "schematic": out / "cdl" / (entry.name + ".cdl"),
-        "plan": out / "plan" / (entry.name + ".json"),
-        "gds": out / "gds" / (entry.name + ".gds"),
-        "lef": out / "lef" / (entry.name + ".lef"),
-        "verilog": out / "verilog" / (entry.name + ".v"),
-        "datasheet": out / "doc" / "cells" / (entry.name + ".md"),
-    }
-    with tempfile.TemporaryDirectory() as scratch:
-        scratch = Path(scratch)
-        plan.write_plan(cell_plan, scratch / "plan.json")
-        (scratch / "cell.cdl").write_text(cdl_text)
-        klayout("draw_cell.rb", plan=scratch / "plan.json", rules=RULES, template=TEMPLATE,
-                out=scratch / "cell.gds")
-        klayout("write_lef.rb", gds=scratch / "cell.gds", cdl=scratch / "cell.cdl",
-                template=TEMPLATE, out=scratch / "cell.lef")
-        for key in paths:
-            paths[key].parent.mkdir(parents=True, exist_ok=True)
-        write_text(paths["order"], generated_json(
-            "python -m usefulgatesynth build (usefulgatesynth/ordering.py)", order))
-        os.replace(scratch / "cell.cdl", paths["schematic"])
-        os.replace(scratch / "plan.json", paths["plan"])
-        os.replace(scratch / "cell.gds", paths["gds"])
-        os.replace(scratch / "cell.lef", paths["lef"])
-        paths["verilog"].write_text(verilog_text)
-        kit_lef = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / template["sources"]["lef"]
-        paths["datasheet"].write_text(datasheet.render(
-            order, cell_plan, paths["lef"], kit_lef, entry.nearest, template["site"]["width"]))
-    return order, cell_plan, paths
+        # layout, abstract and datasheet
+        klayout("draw_cell.rb", plan=staged["plan"], rules=RULES, template=TEMPLATE, out=staged["gds"])
+        klayout("write_lef.rb", gds=staged["gds"], cdl=staged["schematic"], template=TEMPLATE,
+                out=staged["lef"])
+        staged["datasheet"].write_text(datasheet.render(
+            order, cell_plan, staged["lef"], kit_lef, entry.nearest, template["site"]["width"]))
+
+        move_into_place(staged, placed)
+        finished = True
+    except OSError as error:
+        raise UsefulError("cannot write the views of %s under %s: %s"
+                          % (entry.name, out, error.strerror or error)) from None
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
+        if not finished:
+            remove_empty(made)
+    return order, cell_plan, placed
 
 
 def summary(order, cell_plan):
@@ -117,18 +245,7 @@ def summary(order, cell_plan):
 # ======================================================================
 
 def command_cell(arguments):
-    tree = parse(arguments.expr)
-    inputs = arguments.inputs.split() if arguments.inputs else list(tree.inputs())
-    if sorted(inputs) != sorted(tree.inputs()):
-        raise UsefulError("--inputs %s differs from the expression's inputs %s"
-                          % (" ".join(inputs), " ".join(tree.inputs())))
-    late = arguments.late or ""
-    if late and late not in inputs:
-        raise UsefulError("--late %s is not an input of the expression" % late)
-    if arguments.drive < 1 or arguments.rows not in (1, 2):
-        raise UsefulError("--drive must be a positive integer and --rows 1 or 2")
-    entry = catalog.Entry(arguments.name, arguments.expr, tuple(inputs), arguments.drive,
-                          arguments.rows, late, "", "")
+    entry = cell_request(arguments)
     order, cell_plan, paths = build_cell(entry, Path(arguments.out))
     print(summary(order, cell_plan))
     for key, path in paths.items():
@@ -138,15 +255,17 @@ def command_cell(arguments):
 
 def command_build(arguments):
     entries = catalog.load(arguments.catalog)
-    for name in arguments.cells:
-        entry = catalog.find(entries, name)
+    chosen = [catalog.find(entries, name) for name in arguments.cells]
+    template = tech.load_template(str(TEMPLATE))
+    for entry in chosen:
+        preflight(entry, template)
+    for entry in chosen:
         order, cell_plan, paths = build_cell(entry, Path(arguments.out))
         print(summary(order, cell_plan))
     return 0
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+def make_parser():
     parser = Parser(prog="usefulgatesynth")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -155,7 +274,7 @@ def main(argv=None):
 
     cell = commands.add_parser("cell", help="build one cell from an expression")
     cell.add_argument("--expr", required=True)
-    cell.add_argument("--drive", type=int, default=1)
+    cell.add_argument("--drive", type=int, default=1, help="drive strength, 1 to %d" % catalog.DRIVE_LIMIT)
     cell.add_argument("--name", required=True)
     cell.add_argument("--rows", type=int, default=1)
     cell.add_argument("--inputs", help="port order of the inputs, space separated")
@@ -164,9 +283,14 @@ def main(argv=None):
 
     build = commands.add_parser("build", help="build catalogue cells")
     build.add_argument("cells", nargs="+")
-    build.add_argument("--catalog", default=str(ROOT / "cells" / "catalog.toml"))
+    build.add_argument("--catalog", default=str(CATALOG))
     build.add_argument("--out", default="build")
+    return parser
 
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    parser = make_parser()
     try:
         if argv and argv[0] in ("rules", "template"):
             module = __import__("usefulgatesynth." + argv[0], fromlist=["main"])
@@ -175,6 +299,10 @@ def main(argv=None):
         if arguments.command == "cell":
             return command_cell(arguments)
         return command_build(arguments)
+    except ArgumentError as error:
+        # the parser's message already starts with the program name
+        print(error, file=sys.stderr)
+        return 2
     except UsefulError as error:
         print("usefulgatesynth: %s" % error, file=sys.stderr)
         return 2

@@ -13,28 +13,46 @@ def lef_macros(path):
     """SIZE and pin antenna areas of every MACRO in a LEF file."""
     macros = {}
     name = pin = None
+    properties = False
     if not os.path.isfile(path):
         raise UsefulError("LEF file %s does not exist" % path)
     with open(path) as handle:
-        for line in handle:
+        for number, line in enumerate(handle, start=1):
             words = line.split()
             if not words:
                 continue
-            if words[0] == "MACRO":
-                name = words[1]
-                macros[name] = {"pins": {}}
-            elif words[0] == "SIZE" and name:
-                macros[name]["size"] = (float(words[1]), float(words[3]))
-            elif words[0] == "PIN" and name:
-                pin = words[1]
-                macros[name]["pins"][pin] = {}
-            elif words[0] == "DIRECTION" and pin:
-                macros[name]["pins"][pin]["direction"] = words[1].lower()
-            elif words[0] in ("ANTENNAGATEAREA", "ANTENNADIFFAREA") and pin:
-                macros[name]["pins"][pin][words[0]] = float(words[1])
-            elif words[0] == "END" and len(words) > 1 and words[1] == pin:
-                pin = None
+            try:
+                name, pin, properties = _lef_line(macros, words, name, pin, properties)
+            except (IndexError, ValueError):
+                raise UsefulError("%s line %d: cannot read '%s'" % (path, number, line.strip())) from None
     return macros
+
+
+def _lef_line(macros, words, name, pin, properties):
+    # PROPERTYDEFINITIONS declares MACRO properties, not cells
+    if words[0] == "PROPERTYDEFINITIONS":
+        properties = True
+    elif words[:2] == ["END", "PROPERTYDEFINITIONS"]:
+        properties = False
+    elif properties:
+        pass
+    elif words[0] == "MACRO":
+        name = words[1]
+        macros[name] = {"pins": {}}
+    elif words[0] == "SIZE" and name:
+        if words[2] != "BY":
+            raise ValueError("SIZE without BY")
+        macros[name]["size"] = (float(words[1]), float(words[3]))
+    elif words[0] == "PIN" and name:
+        pin = words[1]
+        macros[name]["pins"][pin] = {}
+    elif words[0] == "DIRECTION" and pin:
+        macros[name]["pins"][pin]["direction"] = words[1].lower()
+    elif words[0] in ("ANTENNAGATEAREA", "ANTENNADIFFAREA") and pin:
+        macros[name]["pins"][pin][words[0]] = float(words[1])
+    elif words[0] == "END" and len(words) > 1 and words[1] == pin:
+        pin = None
+    return name, pin, properties
 
 
 def render(order, plan, lef_path, kit_lef, nearest, site):

@@ -3,12 +3,13 @@
 # ----------------------------------------------------------------------
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass, field
 
 import networkx as nx
 
 from usefulgatesynth.errors import UsefulError
-from usefulgatesynth.expr import parse, render
+from usefulgatesynth.expr import Node, parse, render
 from usefulgatesynth.networks import (
     OUTPUT,
     RAIL,
@@ -17,6 +18,7 @@ from usefulgatesynth.networks import (
     build,
     describe_series,
     device_nets,
+    series_groups,
     series_orders,
     with_series_order,
 )
@@ -35,6 +37,11 @@ from usefulgatesynth.sizing import (
 ALTERNATIVES = 8
 ORIENTATION_LIMIT = 64
 MODEL = {"n": "nmos", "p": "pmos"}
+
+# Search limits
+INPUT_LIMIT       = 6
+LEAF_LIMIT        = 7
+COMBINATION_LIMIT = 720
 
 
 class OrderError(UsefulError):
@@ -246,12 +253,25 @@ class Order:
         return dict(self.sequence)
 
     @property
+    def split_inputs(self) -> int:
+        """Inputs whose leaves do not all stand side by side."""
+        runs: dict[str, int] = {}
+        previous = None
+        for leaf, _ in self.sequence:
+            name = self.networks.leaves[leaf]
+            if name != previous:
+                runs[name] = runs.get(name, 0) + 1
+            previous = name
+        return sum(1 for count in runs.values() if count > 1)
+
+    @property
     def total_breaks(self) -> int:
         return self.breaks["n"] + self.breaks["p"]
 
     def rank(self) -> tuple:
         return (
             self.total_breaks,
+            self.split_inputs,
             self.output_cap,
             len(self.columns),
             self.routing,
@@ -491,6 +511,28 @@ def choose(networks: Networks, sizing: Sizing, late: str = "") -> list[Order]:
     return orders
 
 
+def series_combinations(tree: Node, late: str = "") -> int:
+    """Series-order combinations the chooser would list, over both networks."""
+    groups = series_groups(build(tree, late))
+    return math.prod(math.factorial(len(group.free)) for group in groups)
+
+
+def check_size(tree: Node, late: str = "") -> int:
+    """Refuse a gate too large to search; return its series-order combinations."""
+    inputs = len(tree.inputs())
+    if inputs > INPUT_LIMIT:
+        raise OrderError(f"the expression has {inputs} inputs; the limit is {INPUT_LIMIT}")
+    leaves = len(tree.leaves())
+    if leaves > LEAF_LIMIT:
+        raise OrderError(f"the expression has {leaves} input occurrences (leaves); "
+                         f"the limit is {LEAF_LIMIT}")
+    combinations = series_combinations(tree, late)
+    if combinations > COMBINATION_LIMIT:
+        raise OrderError(f"the expression has {combinations} combinations of series orders; "
+                         f"the limit is {COMBINATION_LIMIT}")
+    return combinations
+
+
 def order_cell(
     entry,
     inv: dict[str, float] = INVERTER,
@@ -501,6 +543,7 @@ def order_cell(
 ) -> list[Order]:
     """Parse, build, size and order one catalogue entry."""
     tree = parse(entry.expression)
+    check_size(tree, entry.late)
     networks = build(tree, entry.late)
     sizing = size(networks, entry.drive, entry.rows, inv, bands, floor, grid, double_p_band)
     orders = choose(networks, sizing, entry.late)

@@ -8,7 +8,7 @@ Two commands set up and exercise a fresh machine from the repository root.
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages of `requirements.txt` and builds the default cell set (the Makefile's `CELLS`, now us_oa211oi_1) into `build/` |
+| `make` | installs the Python packages of `requirements.txt` and this package in editable mode, and builds the default cell set (the Makefile's `CELLS`, now us_oa211oi_1) into `build/` |
 | `make check` | runs everything CI runs: the unit tests, the build and `signoff run signoff/usefulgatesynth.toml` |
 
 `.ci/run` installs what it uses and calls `make check`.
@@ -31,10 +31,56 @@ The tools below must be on the machine. Only the process kit under `PDK_ROOT` is
 A single cell is built from an expression as follows.
 
 ```
-python -m usefulgatesynth cell --expr '!(D | A & (B | C))' --drive 1 --name us_oa211oi_1 --inputs 'A B C D'
+usefulgatesynth cell --expr '!(D | A & (B | C))' --drive 1 --name us_oa211oi_1 --inputs 'A B C D'
 ```
 
-The command prints the cell's width in sites, gate order, finger counts and diffusion breaks, and where each view went. A catalogue cell is built with `python -m usefulgatesynth build us_oa211oi_1`. Bad input is refused with a message and exit status 2, and nothing is written. The rule table and template are regenerated from the kit with `make tech`.
+`make` installs the package in editable mode, so the `usefulgatesynth` command runs from any folder and still finds `tech/` and `cells/` in this tree. Without that install, `python -m usefulgatesynth` works only from the repository root. The command prints the cell's width in sites, gate order, finger counts and diffusion breaks, and where each view went. A catalogue cell is built with `usefulgatesynth build us_oa211oi_1`, and a `cell` request equal to a catalogue entry takes that entry, datasheet comparison included. The rule table and template are regenerated from the kit with `make tech`.
+
+The views go to `build/` below the current folder, or to the folder given by `--out`. They are written to a scratch folder inside it and moved into place only after every step has succeeded, so a failed run leaves an earlier build as it was. The scratch folder is removed on every exit.
+
+### 3.1 Limits
+
+The gate order search lists every order of every series group, so its time grows with the factorial of the group sizes. Requests past the limits below are refused before the search starts.
+
+| quantity | limit |
+|---|---|
+| input occurrences (leaves), counted with repeats (`!(A & B \| C & (A \| B))` has 5) | 7 |
+| distinct inputs | 6 |
+| series-order combinations, the product over the series groups of both networks of the factorial of their free members | 720 |
+| drive | 1 to 4 |
+| rows | 1 |
+
+Double-height cells (`--rows 2`) stay in the catalogue, but building one is refused because they are not drawn yet.
+
+### 3.2 Names
+
+Input names are compared without regard to case. A cell name must consist of lower-case letters, digits and underscores and start with a letter, so that no two cells differ in case alone. The names below are reserved.
+
+| name | reserved for |
+|---|---|
+| input `Y`, `VDD`, `VSS` | the output and supplies of every cell |
+| input `GND` | the ground node of ngspice |
+| input N or P followed by digits (`N1`, `P12`) | the internal nets of the pull-down and pull-up networks |
+| input or cell name equal to a Verilog keyword of IEEE 1364-2005 or IEEE 1800 | the Verilog model |
+| cell name of a MACRO in the kit's standard-cell LEF | the kit library |
+| cell name of a `.subckt` in the kit's ngspice models (`sg13_lv_nmos`, `rhigh`) | the kit devices |
+| cell name of a catalogue cell, for the `cell` command | the catalogue, unless the request has the same expression (up to white space), inputs, drive, rows and late input |
+
+### 3.3 Refusals
+
+Bad input is refused with a message and exit status 2 before anything is written. The refusals are listed below.
+
+| input | refused when |
+|---|---|
+| `--expr` | it does not parse, is not one inverted sum or product, or lies past a limit of section 3.1 |
+| `--inputs` | it is empty, names an input twice or differs from the inputs of the expression |
+| `--late` | it is empty, not an input, or an input that appears more than once |
+| `--drive`, `--rows` | the value lies outside section 3.1 (rows 2 is refused before the search) |
+| `--name` and input names | the name is malformed or reserved by section 3.2 |
+| `--out` | it is a file, lies under a file or cannot be created |
+| `--catalog` | it is missing, a folder, not UTF-8, not valid TOML, or has an entry that is garbled, reserved, past a limit or names a `nearest` cell absent from the kit |
+| kit LEF | `$PDK_ROOT/ihp-sg13g2/` plus the template's `sources.lef` is missing (`PDK_ROOT` defaults to `/opt/pdk`) |
+| `klayout` | it is not on PATH or a macro fails |
 
 ## 4 Repository
 
