@@ -74,7 +74,7 @@ def test_net_names_are_deterministic():
 def test_graph_side_names():
     networks = build(parse(WORKED))
     assert networks.graph("n") is networks.pdn and networks.graph("p") is networks.pun
-    with pytest.raises(NetworkError):
+    with pytest.raises(NetworkError, match="no network 'x'; the sides are n and p"):
         networks.graph("x")
 
 
@@ -128,10 +128,14 @@ def test_late_input_must_exist():
 
 def test_garbled_series_orders_fail():
     networks = build(parse(WORKED))
-    with pytest.raises(NetworkError, match="does not exist"):
+    with pytest.raises(UsefulError) as refusal:
         with_series_order(networks, {"n.7": (0, 1)})
-    with pytest.raises(NetworkError, match="needs an order"):
+    assert type(refusal.value) is NetworkError
+    assert str(refusal.value) == "series group 'n.7' does not exist; the groups are ['n.1', 'p', 'p.1.1']"
+    with pytest.raises(NetworkError, match=r"series group 'n.1' needs an order of members 0 to 1, got \[0, 0\]"):
         with_series_order(networks, {"n.1": (0, 0)})
-    with pytest.raises(NetworkError, match="needs an order"):
+    with pytest.raises(NetworkError, match=r"series group 'n.1' needs an order of members 0 to 1, got \[0\]"):
         with_series_order(networks, {"n.1": (0,)})
+    with pytest.raises(NetworkError, match=r"series group 'p.1.1' needs an order of members 0 to 1, got \[0, 1, 2\]"):
+        with_series_order(networks, {"p.1.1": (0, 1, 2)})
     assert issubclass(NetworkError, UsefulError)

@@ -3,6 +3,9 @@
 # ----------------------------------------------------------------------
 import itertools
 import json
+import os
+import subprocess
+import sys
 import time
 import tomllib
 from pathlib import Path
@@ -13,12 +16,13 @@ import pytest
 from usefulgatesynth.catalog import load
 from usefulgatesynth.errors import UsefulError
 from usefulgatesynth.expr import parse
-from usefulgatesynth.networks import build, series_orders, with_series_order
-from usefulgatesynth.ordering import OrderError, Group, breaks, choose, order_cell, orient
+from usefulgatesynth.networks import build, device_nets, series_orders, with_series_order
+from usefulgatesynth.ordering import Group, Order, OrderError, _longest_run, breaks, choose, order_cell, orient
 from usefulgatesynth.sizing import size
 
 ROOT = Path(__file__).parent.parent
 BREAKS = tomllib.loads((ROOT / "tests" / "cases" / "ordering_breaks.toml").read_text())
+BEST = tomllib.loads((ROOT / "tests" / "cases" / "ordering_catalogue.toml").read_text())
 WORKED = "!(D | A & (B | C))"
 JSON_KEYS = {
     "cell", "expression", "drive", "rows", "inputs", "output", "columns", "leaves",
@@ -38,6 +42,39 @@ def hand_cases():
         for case in table["case"]:
             label = name + ":" + ",".join(f"{leaf}{fingers}" for leaf, fingers in case["sequence"])
             yield pytest.param(table["devices"], case["sequence"], case["breaks"], id=label)
+
+
+def scores(orders):
+    """(breaks, output diffusion) of every choice, from breaks() and orient() alone."""
+    found = []
+    for order in orders:
+        sequence = order.sequence
+        total = cap = 0
+        for side in ("n", "p"):
+            graph = order.networks.graph(side)
+            nets = device_nets(graph)
+            copies = order.sizing.copies[side]
+            groups = [Group(leaf, nets[leaf], fingers, order.sizing.at(leaf, fingers).finger[side] * copies)
+                      for leaf, fingers in sequence]
+            count, side_cap, _ = orient(groups)
+            assert count == breaks(sequence, graph)
+            total += count
+            cap += side_cap
+        found.append((total, cap))
+    return found
+
+
+def assert_best_first(orders):
+    found = scores(orders)
+    stored = [(order.total_breaks, order.output_cap) for order in orders]
+    assert stored == found
+    assert found == sorted(found)
+
+    # Among the choices tied with the first, none has fewer columns
+    tied = [sum(fingers for _, fingers in order.sequence)
+            for order, score in zip(orders, found) if score == found[0]]
+    assert tied[0] == min(tied)
+    return found
 
 
 def brute_force(networks, sizing, keep=lambda orders: True):
@@ -79,7 +116,8 @@ def test_oa211oi_1_with_even_a_costs_a_break():
 
 
 @pytest.mark.parametrize("sequence, words", [
-    ([("A", 1), ("B", 1)], "leaves out C"),
+    ([("A", 1), ("B", 1)], "leaves out C; every device group is used once"),
+    ([("A", 1)], "leaves out B, C;"),
     ([("A", 1), ("B", 1), ("C", 1), ("A", 1)], "appears twice"),
     ([("A", 1), ("B", 1), ("E", 1)], "not a device"),
     ([("A", 0), ("B", 1), ("C", 1)], "positive finger count"),
@@ -88,8 +126,9 @@ def test_oa211oi_1_with_even_a_costs_a_break():
 ])
 def test_garbled_sequences_fail(sequence, words):
     chain = network(BREAKS["chain"]["devices"])
-    with pytest.raises(OrderError, match=words):
+    with pytest.raises(UsefulError, match=words) as refusal:
         breaks(sequence, chain)
+    assert type(refusal.value) is OrderError
     assert issubclass(OrderError, UsefulError)
 
 
@@ -115,6 +154,11 @@ def test_shared_output_gap_counts_the_wider_finger_in_both_orders():
 def test_end_gap_counts_like_a_shared_gap():
     count, cap, _ = orient([Group("A", ("Y", "VSS"), 1, 400)])
     assert (count, cap) == (0, 400)
+
+
+def test_orientation_of_nothing_fails():
+    with pytest.raises(OrderError, match="no device groups to orient"):
+        orient([])
 
 
 def test_breaks_outrank_output_capacitance():
@@ -159,8 +203,11 @@ def test_chooser_finds_no_break_for_oa211oi_1():
 
 def test_chooser_reads_both_networks():
     # A D B C is an Euler path of the PDN only, so it must never be offered
-    for order in chosen(WORKED):
+    orders = chosen(WORKED)
+    assert orders
+    for order in orders:
         sequence = [leaf for leaf, _ in order.sequence]
+        assert breaks(order.sequence, order.networks.pdn) == 0
         assert breaks(order.sequence, order.networks.pun) == 0
         assert sequence not in (["A", "D", "B", "C"], ["C", "B", "D", "A"])
 
@@ -186,8 +233,8 @@ def test_chooser_result_does_not_depend_on_input_names():
     first = chosen(WORKED)[0]
     second = chosen("!(A | D & (B | C))")[0]
     rename = {"A": "D", "D": "A"}
-    assert (first.total_breaks, first.output_cap, len(first.columns)) == (
-        second.total_breaks, second.output_cap, len(second.columns))
+    assert (first.total_breaks, first.output_cap, len(first.columns)) == (0, 3270, 13)
+    assert (second.total_breaks, second.output_cap, len(second.columns)) == (0, 3270, 13)
     assert sorted((rename.get(leaf, leaf), count) for leaf, count in first.sequence) == sorted(second.sequence)
 
 
@@ -200,11 +247,52 @@ def test_choices_are_ranked():
     tied = [order for order in orders if order.output_cap == least]
     assert len(orders[0].columns) == min(len(order.columns) for order in tied)
 
+    found = assert_best_first(orders)
+    assert found[0] == (0, 4225)
+    assert len(set(found)) > 1
+    assert sum(fingers for _, fingers in orders[0].sequence) == 15
+
 
 def test_late_input_stays_at_the_output():
-    for order in chosen("!(A & B & C)", late="A"):
+    orders = chosen("!(A & B & C)", late="A")
+    assert orders
+    for order in orders:
         assert order.series["n"][0]["order"][0] == "A"
         assert order.leaves()["A"]["n"]["nets"][0] == "Y"
+
+
+def test_late_input_of_the_networks_is_kept_by_default():
+    networks = build(parse("!(A & B & C)"), "A")
+    orders = choose(networks, size(networks, 1))
+    assert orders
+    for order in orders:
+        assert order.networks.late == "A"
+        assert order.series["n"][0]["order"][0] == "A"
+        assert device_nets(order.networks.pdn)["A"] == ("Y", "n1")
+
+
+def test_longest_run_spans_an_order_without_breaks():
+    best = chosen("!(A & B | C)")[0]
+    assert best.sequence == [("A", 2), ("B", 3), ("C", 2)]
+    assert best.breaks == {"n": 0, "p": 0}
+    assert best.longest_run == 7
+
+
+@pytest.mark.parametrize("cut_n, cut_p, expected", [
+    (None, None, 5),
+    (2, None, 3),
+    (3, None, 3),
+    (None, 2, 3),
+    (1, 4, 3),
+    (4, 1, 3),
+    (1, 1, 4),
+])
+def test_longest_run_between_breaks(cut_n, cut_p, expected):
+    # five columns, so six gaps; a break holds two nets
+    gaps = {}
+    for side, cut in (("n", cut_n), ("p", cut_p)):
+        gaps[side] = [["a", "b"] if index == cut else ["a"] for index in range(6)]
+    assert _longest_run(gaps) == expected
 
 
 def test_chooser_refuses_foreign_sizing():
@@ -214,9 +302,35 @@ def test_chooser_refuses_foreign_sizing():
         choose(networks, other)
 
 
+CHOICES = """
+import json, sys
+from usefulgatesynth.expr import parse
+from usefulgatesynth.networks import build
+from usefulgatesynth.ordering import choose
+from usefulgatesynth.sizing import size
+result = {}
+for expression in sys.argv[1:]:
+    networks = build(parse(expression))
+    orders = choose(networks, size(networks, 1))
+    result[expression] = [order.to_json(alternatives=False) for order in orders]
+print(json.dumps(result, sort_keys=True))
+"""
+
+
+def choices_with_hash_seed(seed, expressions):
+    environment = dict(os.environ, PYTHONHASHSEED=str(seed), PYTHONPATH=str(ROOT))
+    result = subprocess.run([sys.executable, "-c", CHOICES, *expressions],
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode == 0, result.stderr
+    return json.loads(result.stdout)
+
+
 def test_chooser_is_deterministic():
-    first = [json.dumps(order.to_json(), sort_keys=True) for order in chosen(WORKED)]
-    second = [json.dumps(order.to_json(), sort_keys=True) for order in chosen(WORKED)]
+    expressions = [WORKED, "!(A1 & A2 & A3 | B1 & B2)"]
+    first = choices_with_hash_seed(1, expressions)
+    second = choices_with_hash_seed(2, expressions)
+    assert set(first) == set(expressions)
+    assert all(first[expression] for expression in expressions)
     assert first == second
 
 
@@ -231,7 +345,11 @@ def test_order_json_form():
     assert set(data) == JSON_KEYS
     assert (data["cell"], data["expression"], data["drive"], data["rows"]) == ("us_oa211oi_1", WORKED, 1, 1)
     assert data["inputs"] == ["A", "B", "C", "D"] and data["output"] == "Y"
-    assert 0 < len(data["alternatives"]) <= 8
+    assert data["breaks"] == {"n": 0, "p": 0} and data["output_cap"] == 3.27
+    assert data["columns"] == ["B"] * 3 + ["C"] * 3 + ["A"] * 3 + ["D"] * 4
+
+    # 32 choices, so the list of alternatives is full
+    assert len(orders) == 32 and len(data["alternatives"]) == 8
     for alternative in data["alternatives"]:
         assert set(alternative) == JSON_KEYS - {"alternatives"}
 
@@ -240,6 +358,9 @@ def test_order_json_form():
         assert len(data["gaps"][side]) == len(columns) + 1
         assert sum(1 for gap in data["gaps"][side] if len(gap) == 2) == data["breaks"][side]
 
+    fingers = {leaf: (entry_data["n"]["finger"], entry_data["p"]["finger"])
+               for leaf, entry_data in data["leaves"].items()}
+    assert fingers == {"A": (0.495, 0.75), "B": (0.495, 1.12), "C": (0.495, 1.12), "D": (0.3, 0.84)}
     for leaf, entry_data in data["leaves"].items():
         assert columns.count(leaf) == entry_data["fingers"]
         for side in ("n", "p"):
@@ -275,6 +396,16 @@ def test_sized_networks_carry_the_order_widths():
         assert data["fingers"] == order.fingers[leaf]
         assert data["width"] == order.leaves()[leaf]["n"]["width"]
 
+    # B3 C3 A3 D4: nMOS fingers 495 nm except D on the 300 nm floor
+    expected = {
+        "n": {"A": (3, 1.485), "B": (3, 1.485), "C": (3, 1.485), "D": (4, 1.2)},
+        "p": {"A": (3, 2.25), "B": (3, 3.36), "C": (3, 3.36), "D": (4, 3.36)},
+    }
+    for side in ("n", "p"):
+        found = {leaf: (data["fingers"], data["width"])
+                 for _, _, leaf, data in networks.graph(side).edges(keys=True, data=True)}
+        assert found == expected[side]
+
 
 def test_double_height_lists_nmos_twice():
     entry = next(entry for entry in load(ROOT / "cells" / "catalog.toml") if entry.name == "us_nand4_4")
@@ -306,6 +437,40 @@ def test_whole_catalogue_orders():
               f"{len(orders):7} {elapsed:7.3f}  {fingers}")
 
         assert orders and best.cell == entry.name
-        for side in ("n", "p"):
-            assert breaks(best.sequence, best.networks.graph(side)) == best.breaks[side]
         assert bool(best.notes) == (entry.rows == 2)
+
+        expected = BEST[entry.name]
+        for side in ("n", "p"):
+            assert best.breaks[side] == expected["breaks_" + side]
+            assert breaks(best.sequence, best.networks.graph(side)) == expected["breaks_" + side]
+        assert best.output_cap == expected["output_cap"]
+        assert sum(fingers for _, fingers in best.sequence) == len(best.columns) == expected["columns"]
+        if "sequence" in expected:
+            assert best.sequence == [tuple(item) for item in expected["sequence"]]
+        assert_best_first(orders)
+
+    assert sorted(BEST) == sorted(entry.name for entry in load(ROOT / "cells" / "catalog.toml"))
+
+
+def test_order_repr_leaves_out_the_alternatives():
+    orders = chosen(WORKED)
+    assert len(orders) > 2 and orders[0].alternatives
+    assert "alternatives" not in repr(orders[0])
+    assert len(repr(orders[0])) < 20 * len(repr(orders[0].networks))
+
+
+def test_split_inputs_count_inputs_whose_leaves_stand_apart():
+    orders = chosen("!(A & B | A & C)")
+    split = {tuple(leaf for leaf, _ in order.sequence): order.split_inputs for order in orders}
+    apart = [sequence for sequence in split if abs(sequence.index("A") - sequence.index("A_2")) > 1]
+    together = [sequence for sequence in split if abs(sequence.index("A") - sequence.index("A_2")) == 1]
+    assert apart and together
+    assert all(split[sequence] == 1 for sequence in apart)
+    assert all(split[sequence] == 0 for sequence in together)
+
+
+def test_orders_with_an_input_side_by_side_come_first_at_equal_breaks():
+    orders = chosen("!(A & B | A & C)")
+    assert orders[0].split_inputs == 0
+    keys = [(order.total_breaks, order.split_inputs) for order in orders]
+    assert keys == sorted(keys) and (0, 1) in keys

@@ -75,28 +75,34 @@ def test_spice_length(micrometres, text):
     assert spice_length(micrometres) == text
 
 
-def test_order_without_cell_name_fails():
+def test_order_without_cell_name_fails(tmp_path):
     order = order_cell(find(ENTRIES, "us_oa211oi_1"))[0]
     order.cell = ""
     with pytest.raises(SchematicError, match="no cell name"):
         render_cdl(order)
+    with pytest.raises(SchematicError, match="no cell name"):
+        write_cdl(order, tmp_path / "unnamed.cdl")
+    assert list(tmp_path.iterdir()) == []
 
 
-@pytest.mark.parametrize("text, words", [
-    ("* nothing here\n", "no .SUBCKT"),
-    (".SUBCKT x Y A VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=1u l=130n\n", "no .ENDS"),
-    (".SUBCKT x Y A VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos l=130n\n.ENDS\n", "has no w"),
-    (".SUBCKT x Y A VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=wide l=130n\n.ENDS\n", "not a length"),
-    (".SUBCKT x Y A VDD VSS\nMN0 Y A VSS\n.ENDS\n", "needs drain, gate"),
-    (".SUBCKT x Y A VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=1u l=130n ng=two\n.ENDS\n", "bad m or ng"),
-    ("MN0 Y A VSS VSS sg13_lv_nmos w=1u l=130n\n", "outside a subcircuit"),
-    (".SUBCKT x Y A VDD VSS\nX1 Y A inv\n.ENDS\n", "cannot read"),
+@pytest.mark.parametrize("text, line, words", [
+    ("* nothing here\n", None, "no .SUBCKT"),
+    (".SUBCKT x Y A VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=1u l=130n\n", None, "no .ENDS"),
+    (".SUBCKT x Y A VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos l=130n\n.ENDS\n", 2, "has no w"),
+    (".SUBCKT x Y A VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=wide l=130n\n.ENDS\n", 2, "not a length"),
+    (".SUBCKT x Y A VDD VSS\nMN0 Y A VSS\n.ENDS\n", 2, "needs drain, gate"),
+    (".SUBCKT x Y A VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=1u l=130n ng=two\n.ENDS\n", 2, "bad m or ng"),
+    ("MN0 Y A VSS VSS sg13_lv_nmos w=1u l=130n\n", 1, "outside a subcircuit"),
+    (".SUBCKT x Y A VDD VSS\nX1 Y A inv\n.ENDS\n", 2, "cannot read"),
 ])
-def test_garbled_schematic_fails(tmp_path, text, words):
+def test_garbled_schematic_fails(tmp_path, text, line, words):
     path = tmp_path / "bad.cdl"
     path.write_text(text)
-    with pytest.raises(SchematicError, match=words):
+    with pytest.raises(UsefulError, match=words) as refusal:
         read_cdl(path)
+    assert type(refusal.value) is SchematicError
+    where = f"{path}:{line}: " if line else f"{path}: "
+    assert str(refusal.value).startswith(where)
     assert issubclass(SchematicError, UsefulError)
 
 

@@ -11,7 +11,9 @@ from usefulgatesynth.expr import parse
 from usefulgatesynth.networks import build, dual
 from usefulgatesynth.sizing import SizingError, annotate, longest_paths, size
 
-CASE = tomllib.loads((Path(__file__).parent / "cases" / "sizing_oa211oi_1.toml").read_text())
+CASES = Path(__file__).parent / "cases"
+CASE = tomllib.loads((CASES / "sizing_oa211oi_1.toml").read_text())
+WORST = tomllib.loads((CASES / "sizing_worst_paths.toml").read_text())["case"]
 
 
 def sized(expression, drive=1, rows=1, **options):
@@ -28,6 +30,19 @@ def test_paths_match_exercise_21():
     tree = parse(CASE["expression"])
     assert longest_paths(tree) == {"D": 1, "A": 2, "B": 2, "C": 2}
     assert longest_paths(dual(tree)) == {"D": 3, "A": 2, "B": 3, "C": 3}
+
+
+@pytest.mark.parametrize("case", WORST, ids=[case["label"] for case in WORST])
+def test_worst_path_with_the_long_branch_either_side(case):
+    tree = parse(case["expression"])
+    assert longest_paths(tree) == case["path_n"]
+    assert longest_paths(dual(tree)) == case["path_p"]
+
+    leaves = sized(case["expression"]).leaves
+    assert {leaf: leaves[leaf].path["n"] for leaf in leaves} == case["path_n"]
+    assert {leaf: leaves[leaf].path["p"] for leaf in leaves} == case["path_p"]
+    assert {leaf: leaves[leaf].target["n"] for leaf in leaves} == case["target_n"]
+    assert {leaf: leaves[leaf].target["p"] for leaf in leaves} == case["target_p"]
 
 
 @pytest.mark.parametrize("leaf", sorted(CASE["leaf"]))
@@ -123,6 +138,25 @@ def test_finger_under_floor_grows_the_device():
     assert fingers.width["n"] == 900
 
 
+def test_floor_at_the_band_height_sizes():
+    bands = {"n": (0.48, 1.44), "p": (2.06, 3.30)}
+    sizing = sized("!(A & B)", floor=0.96, bands=bands)
+    assert sizing.floor == sizing.height["n"] == 960
+    assert sizing.at("A").finger == {"n": 960, "p": 960}
+    with pytest.raises(SizingError, match=r"finger floor 0\.965 um is wider than the nMOS band \(0\.960 um\)"):
+        sized("!(A & B)", floor=0.965, bands=bands)
+
+
+def test_floor_at_the_pmos_band_height_sizes():
+    # A pMOS band lower than the nMOS band, so the pMOS side sets the limit
+    bands = {"n": (0.48, 1.44), "p": (2.06, 2.96)}
+    sizing = sized("!(A & B)", floor=0.90, bands=bands)
+    assert sizing.height["p"] == 900
+    assert sizing.at("A").finger == {"n": 900, "p": 900}
+    with pytest.raises(SizingError, match=r"finger floor 0\.905 um is wider than the pMOS band \(0\.900 um\)"):
+        sized("!(A & B)", floor=0.905, bands=bands)
+
+
 def test_floor_is_an_argument():
     fingers = sized(CASE["expression"], floor=0.25).at("D")
     assert fingers.finger["n"] == 250 and fingers.width["n"] == 750
@@ -185,6 +219,7 @@ def test_garbled_arguments_fail(options, words):
     arguments.update(options)
     drive = arguments.pop("drive")
     rows = arguments.pop("rows")
-    with pytest.raises(SizingError, match=words):
+    with pytest.raises(UsefulError, match=words) as refusal:
         sized(CASE["expression"], drive, rows, **arguments)
+    assert type(refusal.value) is SizingError
     assert issubclass(SizingError, UsefulError)

@@ -2,6 +2,9 @@
 # test_tech.py  Table loaders, grid snapping and gate bands
 # ----------------------------------------------------------------------
 import copy
+import re
+import shutil
+from pathlib import Path
 
 import pytest
 
@@ -9,6 +12,8 @@ from usefulgatesynth import tech
 from usefulgatesynth.errors import UsefulError
 
 GRID = 0.005
+ROOT = Path(__file__).resolve().parent.parent
+FOREIGN = ROOT / "tests" / "cases" / "tech_foreign_rules.json"
 
 
 @pytest.fixture(scope="module")
@@ -74,6 +79,31 @@ def test_rule_without_number_is_refused():
 def test_template_load(kit_template):
     assert kit_template["rail"]["width"] == 0.44
     assert kit_template["nwell"]["y_low"] == 1.75
+
+
+def test_relative_path_falls_back_to_the_repository(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    for rules in (tech.load_rules("tech/sg13g2_rules.json"), tech.load_rules()):
+        assert rules.grid == 0.005
+        assert rules.value("Gat.a") == 0.13
+    for template in (tech.load_template("tech/sg13g2_template.json"), tech.load_template()):
+        assert template["rail"]["width"] == 0.44
+        assert template["nwell"]["y_low"] == 1.75
+
+
+def test_relative_path_in_the_working_folder_comes_first(tmp_path, monkeypatch):
+    (tmp_path / "tech").mkdir()
+    shutil.copy(FOREIGN, tmp_path / "tech" / "sg13g2_rules.json")
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(UsefulError, match="tech/sg13g2_rules.json is not a generated rule table"):
+        tech.load_rules("tech/sg13g2_rules.json")
+
+
+def test_relative_path_found_nowhere_stops(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    absent = re.escape(str(ROOT / "tech" / "absent.json"))
+    with pytest.raises(UsefulError, match=f"cannot read rule table {absent}: "):
+        tech.load_rules("tech/absent.json")
 
 
 # ----------------------------------------------------------------------

@@ -75,15 +75,18 @@ def test_model_text(tmp_path):
     assert "VDD" not in text and "specify" not in text
 
 
-@pytest.mark.parametrize("name, expression, inputs, words", [
-    ("us bad", "!(A & B)", ["A", "B"], "module name"),
-    ("us_bad_1", "!(A & B)", ["A"], "differs"),
-    ("us_bad_1", "!(A & B)", ["A", "B", "B"], "twice"),
-    ("us_bad_1", "!(A & B)", ["A", "C"], "differs"),
+@pytest.mark.parametrize("name, expression, inputs, message", [
+    ("us bad", "!(A & B)", ["A", "B"], "'us bad' is not a Verilog module name"),
+    ("1us_bad", "!(A & B)", ["A", "B"], "'1us_bad' is not a Verilog module name"),
+    ("us_bad_1", "!(A & B)", ["A"], "us_bad_1: input list ['A'] differs from the expression's inputs ['A', 'B']"),
+    ("us_bad_1", "!(A & B)", ["A", "B", "B"], "us_bad_1: input list ['A', 'B', 'B'] names an input twice"),
+    ("us_bad_1", "!(A & B)", ["A", "C"], "us_bad_1: input list ['A', 'C'] differs from the expression's inputs ['A', 'B']"),
 ])
-def test_garbled_model_fails(tmp_path, name, expression, inputs, words):
-    with pytest.raises(VerilogError, match=words):
+def test_garbled_model_fails(tmp_path, name, expression, inputs, message):
+    with pytest.raises(UsefulError) as refusal:
         write_verilog(name, expression, inputs, tmp_path / "cell.v")
+    assert type(refusal.value) is VerilogError
+    assert str(refusal.value) == message
     assert not (tmp_path / "cell.v").exists()
     assert issubclass(VerilogError, UsefulError)
 

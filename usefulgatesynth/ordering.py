@@ -241,7 +241,8 @@ class Order:
     cell: str = ""
     expression: str = ""
     inputs: list[str] = field(default_factory=list)
-    alternatives: list[Order] = field(default_factory=list)
+    # each alternative holds alternatives of its own, so a repr would never end
+    alternatives: list[Order] = field(default_factory=list, repr=False)
     notes: list[str] = field(default_factory=list)
 
     @property
