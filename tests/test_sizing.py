@@ -201,6 +201,7 @@ def test_annotate_writes_widths_and_fingers():
 
 @pytest.mark.parametrize("options, words", [
     ({"drive": 0}, "drive must be a positive integer"),
+    ({"drive": 5}, "drive must be a positive integer of at most 4, got 5"),
     ({"drive": 1.5}, "drive must be a positive integer"),
     ({"drive": True}, "drive must be a positive integer"),
     ({"rows": 3}, "rows must be 1 or 2"),

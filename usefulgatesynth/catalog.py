@@ -11,9 +11,9 @@ from usefulgatesynth import names
 from usefulgatesynth.errors import UsefulError
 from usefulgatesynth.expr import ExpressionError, parse
 from usefulgatesynth.ordering import check_size
+from usefulgatesynth.sizing import DRIVE_LIMIT
 
 KEYS = ("name", "expression", "inputs", "drive", "rows", "late", "nearest", "release")
-DRIVE_LIMIT = 4
 
 
 class CatalogError(UsefulError):

@@ -19,6 +19,7 @@ FLOOR          = 0.30
 GRID           = 0.005
 
 NAMES = {"n": "nMOS", "p": "pMOS"}
+DRIVE_LIMIT = 4
 
 
 class SizingError(UsefulError):
@@ -161,8 +162,8 @@ def size(
     double_p_band: tuple[float, float] = DOUBLE_P_BAND,
 ) -> Sizing:
     """Width of every device for a drive-k gate, and its least finger count."""
-    if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
-        raise SizingError(f"drive must be a positive integer, got {drive!r}")
+    if isinstance(drive, bool) or not isinstance(drive, int) or not 1 <= drive <= DRIVE_LIMIT:
+        raise SizingError(f"drive must be a positive integer of at most {DRIVE_LIMIT}, got {drive!r}")
     if rows not in (1, 2) or isinstance(rows, bool):
         raise SizingError(f"rows must be 1 or 2, got {rows!r}")
     for side in SIDES:
