@@ -146,3 +146,88 @@ The design changes above (the double-height pMOS, the energy rule, the side-stat
      - costs a release
      - Well ties stay at the cell's ends, the Y strap is drawn on the Metal2 pin layer and the LEF writer reads Metal2 pins (section 2, case 1).
      - ``brief:double_height_pmos``.
+
+4 Review of the input and refusal changes
+-----------------------------------------
+
+Repeated inputs, reserved names, size limits, staged writes and the editable install changed the plan. One reviewer who had only the plan, the changes and the issue worked concrete cases through them and found the fourteen faults below. Where a fault is left open, the cover column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - F1
+     - The pad track holds one Metal1 track, and no zero-break order of the carry gate ``!(A&B | C&(A|B))`` keeps both pads of A and both pads of B side by side, so joining the pads on Metal1 congests the track.
+     - blocks a release
+     - Neighbouring columns of one input share one strap and one pad. The chooser ranks orders by split inputs right after breaks. When no candidate routes on Metal1, the planner joins the runs of a split input with one straight Metal2 wire on the pad track between Via1s on its pads.
+     - ``tests/test_plan.py::test_carry_gate_takes_metal2_joins_after_metal1_fails`` and the Metal2 rule tests beside it, ``tests/test_drawing.py`` (Metal2 and Via1 checks), and ``make cases``, which runs signoff drc, lvs, lef and logic on x_lit_1 and x_carry_1 in ``tests/signoff/repeated_inputs.toml``. The Metal2 wire of A in x_carry_1 covers the pin bar of B, so B has no Metal2 access point there (``brief:metal2_join_access``).
+   * - F2
+     - A late input that appears twice, such as A of the carry gate, cannot stand nearest the output in every series group.
+     - degrades a figure
+     - Such a late input is refused with exit status 2.
+     - ``tests/test_cli.py`` (case ``late_input_repeated``) and ``tests/test_catalog.py`` (case ``late input that appears twice``).
+   * - F3
+     - With the pin on one pad, the other pads and their join would be OBS that touches the pin.
+     - costs a release
+     - The LEF writer takes every metal shape connected to a labelled pin shape into the PIN, and a Metal2-joined input is labelled on every pad.
+     - ``tests/test_lef.py::test_split_input_pin_holds_its_via1_and_metal2`` and ``test_no_obstruction_touches_a_pin``.
+   * - F4
+     - With one strap a run, the antenna gate area of a repeated input counted one run only.
+     - degrades a figure
+     - The gate area is taken behind every contact under the PIN's metal.
+     - ``tests/test_lef.py::test_repeated_input_gate_area_counts_every_leaf``.
+   * - F5
+     - Refusing every double-height request before the search would stop the double-height cells for good.
+     - blocks the mission if read literally
+     - Only building is refused, before the search, while double-height cells are not drawn. They stay in the catalogue.
+     - ``tests/test_cli.py::test_double_height_is_refused_before_the_search`` and ``test_committed_double_height_cells_still_load``.
+   * - F6
+     - With at most 6 leaves, neither the input limit nor the 720 series-order limit could ever fire, because the product of the factorials is at most 6!.
+     - degrades a figure
+     - The leaf limit is 7, so each of the three limits has a case just past it.
+     - ``tests/test_cli.py::test_size_just_past_each_limit_fails`` (8 leaves, 7 inputs, 1440 series orders) and ``test_size_just_inside_each_limit_passes``.
+   * - F7
+     - The leaf limit of 6 refused the sum gate of the mirror adder (7 leaves, 144 series orders).
+     - degrades a figure
+     - Same fix as F6.
+     - ``tests/test_cli.py::test_size_just_inside_each_limit_passes``.
+   * - F8
+     - Reserving N and P followed by digits refuses the carry-lookahead names P1 and G1 of ``!(G1 | P1&G0)``.
+     - degrades a figure
+     - Not changed. The issue asks for N1 to be refused, so internal nets keep the names n1 and p1. Renaming them would free these input names.
+     - Open (``brief:internal_net_names``).
+   * - F9
+     - Cell names without a grammar let a path, a case twin (x_t_1 and X_T_1) or a device subcircuit name such as ``sg13_lv_nmos`` through.
+     - costs a release
+     - A cell name is lower-case letters, digits and underscores starting with a letter, and the ``.subckt`` names of the kit's ngspice models are reserved.
+     - ``tests/test_names.py`` and ``tests/test_cli.py`` (cases ``kit_device_cell_name``, ``cell_name_with_a_path``).
+   * - F10
+     - "Equal to the catalogue entry" was undefined for an equivalent expression written another way.
+     - costs a release
+     - The expression text must match up to white space, with the same inputs, drive, rows and late input. An equivalent expression written another way is refused.
+     - ``tests/test_cli.py`` (cases ``catalogue_name_*``) and ``tests/test_catalog.py::test_same_cell_ignores_white_space_only``.
+   * - F11
+     - The moves into place are not atomic as a set. A destination that is a folder stopped the moves half way.
+     - costs a release
+     - Every destination is checked before the first move. A process killed between two moves can still leave a mixed set.
+     - ``tests/test_cli.py::test_failure_after_drawing_leaves_build_unchanged``. The kill case is open (``brief:staged_moves``).
+   * - F12
+     - Two processes building one cell at once can mix their views.
+     - costs a release
+     - Not changed. A lock would need a per-cell file in the output folder.
+     - Open (``brief:concurrent_builds``).
+   * - F13
+     - A destination on another file system than the scratch folder makes the move fail part way.
+     - degrades a figure
+     - Not changed. The scratch folder lies inside the output folder, so only a view folder linked elsewhere is exposed.
+     - Open (``brief:staged_moves``).
+   * - F14
+     - The editable install points the shared interpreter at the clone that ran ``make`` last.
+     - costs a release
+     - Not changed. The tests run the package through ``PYTHONPATH`` of their own tree, and a user who wants isolation passes ``PYTHON=`` of a virtual environment to ``make``.
+     - Open (``brief:shared_install``).

@@ -50,6 +50,11 @@ activ_space   = rule.call('Act.b')
 m1_width      = rule.call('M1.a')
 m1_endcap     = rule.call('M1.c1')
 m1_encl       = rule.call('M1.c')
+via           = rule.call('V1.a')
+via_encl      = rule.call('V1.c')
+via_endcap    = rule.call('V1.c1')
+m2_encl       = rule.call('M2.c')
+m2_endcap     = rule.call('M2.c1')
 poly_pad      = contact + 2 * poly_encl
 contact_pad_x = contact + 2 * m1_endcap
 contact_pad_y = contact + 2 * m1_encl
@@ -81,6 +86,44 @@ plan['gate_pitches'].each do |kind, value|
   fail_with("plan pitch #{kind} #{value} differs from the rule table") unless nm(value) == pitch[kind]
 end
 
+# straps keep the poly space to every gate of another input
+plan['poly_straps'].each do |strap|
+  left = nm(strap['x0']) - low(gate, grid)
+  right = nm(strap['x1']) - low(gate, grid) + gate
+  plan['gates'].each do |g|
+    next if g['input'] == strap['input']
+    x0 = nm(g['x']) - low(gate, grid)
+    next if x0 >= right + gate_space || x0 + gate <= left - gate_space
+    fail_with(format('poly strap of %s comes within %.3f um of the gate of %s at %.3f um',
+                     strap['input'], gate_space / 1000.0, g['input'], g['x']))
+  end
+end
+
+# every Via1 lies inside a pin bar and a Metal2 wire of its own net
+%w[pins metal2 vias].each do |key|
+  fail_with("plan has no #{key} list") unless plan[key].is_a?(Array)
+end
+# The endcap rule holds at two opposite sides and the side rule at the other two.
+encloses = lambda do |outer, inner, side, endcap|
+  margins = [inner[0] - outer[0], inner[1] - outer[1], outer[2] - inner[2], outer[3] - inner[3]]
+  margins.min >= side && ([margins[0], margins[2]].min >= endcap || [margins[1], margins[3]].min >= endcap)
+end
+holders = [['pins',   'pin bar',     via_encl, via_endcap],
+           ['metal2', 'Metal2 wire', m2_encl,  m2_endcap]]
+plan['vias'].each do |item|
+  x0 = nm(item['x']) - low(via, grid)
+  y0 = nm(item['y']) - low(via, grid)
+  cut = [x0, y0, x0 + via, y0 + via]
+  holders.each do |key, what, side, endcap|
+    found = plan[key].any? do |shape|
+      shape['net'] == item['net'] && encloses.call(shape['rect'].map { |v| nm(v) }, cut, side, endcap)
+    end
+    next if found
+    fail_with(format('Via1 of %s at %.3f %.3f um lies in no %s of its own net with the rule enclosures',
+                     item['net'], item['x'], item['y'], what))
+  end
+end
+
 # ======================================================================
 # Layout
 # ======================================================================
@@ -94,6 +137,7 @@ template['layers'].each do |name, (number, datatype)|
 end
 
 box = lambda do |layer, x0, y0, x1, y1|
+  fail_with("layer #{layer} is not in the template") unless layers[layer]
   fail_with("degenerate box on #{layer}") if x1 <= x0 || y1 <= y0
   cell.shapes(layers[layer]).insert(RBA::Box.new(x0, y0, x1, y1))
 end
@@ -103,6 +147,7 @@ centred = lambda do |layer, x, y, w, h|
   box.call(layer, x0, y0, x0 + w, y0 + h)
 end
 label = lambda do |layer, text, x, y|
+  fail_with("layer #{layer} is not in the template") unless layers[layer]
   size = nm(template['pins']['text_size'])
   cell.shapes(layers[layer]).insert(RBA::Text.new(text, RBA::Trans.new(x, y), size, 0))
 end
@@ -199,6 +244,17 @@ plan['pins'].each do |pin|
   box.call('Metal1', x0, y0, x1, y1)
   box.call(pin_layer, x0, y0, x1, y1)
   label.call(text_layer, pin['net'], (x0 + x1) / 2, (y0 + y1) / 2)
+end
+
+# Via1 and Metal2 joins
+plan['vias'].each do |item|
+  centred.call('Via1', nm(item['x']), nm(item['y']), via, via)
+end
+plan['metal2'].each do |wire|
+  x0, y0, x1, y1 = wire['rect'].map { |v| nm(v) }
+  box.call('Metal2', x0, y0, x1, y1)
+  box.call('Metal2.pin', x0, y0, x1, y1)
+  label.call('Metal2.text', wire['net'], (x0 + x1) / 2, (y0 + y1) / 2)
 end
 
 layers.each do |name, index|

@@ -62,39 +62,67 @@ end
 
 metal1 = region_of(cell, layer.call('Metal1')).merged
 pins = region_of(cell, layer.call('Metal1.pin')).merged
+via1 = region_of(cell, layer.call('Via1')).merged
+metal2 = region_of(cell, layer.call('Metal2')).merged
+metal2_pins = region_of(cell, layer.call('Metal2.pin')).merged
 poly = region_of(cell, layer.call('GatPoly')).merged
 activ = region_of(cell, layer.call('Activ')).merged
 cont = region_of(cell, layer.call('Cont'))
 gates = activ & poly
 diffusion = activ - poly
 
-# labels on the text layer name the pin shapes under them
-labels = {}
-text_index = layer.call('Metal1.text')
-fail_with('no Metal1 labels in the layout') if text_index.nil?
-cell.shapes(text_index).each do |shape|
-  next unless shape.is_text?
-  point = shape.text.trans.disp
-  (labels[shape.text.string] ||= []) << point
+# labels on the text layers name the pin shapes under them
+def labels_on(cell, index)
+  labels = {}
+  return labels if index.nil?
+  cell.shapes(index).each do |shape|
+    next unless shape.is_text?
+    (labels[shape.text.string] ||= []) << shape.text.trans.disp
+  end
+  labels
 end
 
-port_metal = {}
-subckt.each do |port|
-  points = labels[port]
-  fail_with("port #{port} has no label") unless points
+text_index = layer.call('Metal1.text')
+fail_with('no Metal1 labels in the layout') if text_index.nil?
+labels = labels_on(cell, text_index)
+metal2_labels = labels_on(cell, layer.call('Metal2.text'))
+
+def labelled(port, points, pins, metal, name)
   shapes = RBA::Region.new
   points.each do |point|
     probe = RBA::Region.new(RBA::Box.new(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
     hit = pins.interacting(probe)
-    fail_with("label #{port} is not on a Metal1 pin shape") if hit.is_empty?
-    shapes += metal1.interacting(hit)
+    fail_with("label #{port} is not on a #{name} pin shape") if hit.is_empty?
+    shapes += metal.interacting(hit)
   end
-  port_metal[port] = shapes.merged
+  shapes.merged
+end
+
+# A port holds the metal under its labelled pin shapes, and the Via1s between its
+# Metal1 and Metal2.
+port_metal = {}
+port_vias = {}
+port_metal2 = {}
+subckt.each do |port|
+  points = labels[port]
+  fail_with("port #{port} has no label") unless points
+  port_metal[port] = labelled(port, points, pins, metal1, 'Metal1')
+  port_metal2[port] = labelled(port, metal2_labels.fetch(port, []), metal2_pins, metal2, 'Metal2')
+  port_vias[port] = (via1.interacting(port_metal[port]) + via1.interacting(port_metal2[port])).merged
+  stray = port_vias[port].not_inside(port_metal[port]) + port_vias[port].not_inside(port_metal2[port])
+  fail_with("a Via1 of port #{port} joins it to metal outside its pin shapes") unless stray.is_empty?
 end
 port_metal.keys.combination(2).each do |a, b|
   fail_with("ports #{a} and #{b} share Metal1") unless (port_metal[a] & port_metal[b]).is_empty?
+  fail_with("ports #{a} and #{b} share Metal2") unless (port_metal2[a] & port_metal2[b]).is_empty?
 end
-obstruction = metal1 - port_metal.values.inject(RBA::Region.new) { |sum, r| sum + r }
+
+union = lambda { |regions| regions.inject(RBA::Region.new) { |sum, r| sum + r } }
+obstruction = {
+  'Metal1' => metal1 - union.call(port_metal.values),
+  'Via1'   => via1 - union.call(port_vias.values),
+  'Metal2' => metal2 - union.call(port_metal2.values)
+}
 
 # Antenna areas: gate area behind each input, diffusion on the output
 def area_um2(region, dbu)
@@ -161,14 +189,16 @@ subckt.each do |port|
     lines << format('      %s %.4f LAYER Metal1 ;', kind, value)
   end
   lines << '    PORT'
-  lines << '      LAYER Metal1 ;'
-  lines.concat(rects(port_metal[port], dbu))
+  { 'Metal1' => port_metal, 'Via1' => port_vias, 'Metal2' => port_metal2 }.each do |name, regions|
+    next if regions[port].is_empty?
+    lines << "      LAYER #{name} ;"
+    lines.concat(rects(regions[port], dbu))
+  end
   lines << '    END'
   lines << "  END #{port}"
 end
 obs = []
-%w[Metal1 Via1 Metal2].each do |name|
-  region = name == 'Metal1' ? obstruction : region_of(cell, layer.call(name)).merged
+obstruction.each do |name, region|
   next if region.is_empty?
   obs << "    LAYER #{name} ;"
   obs.concat(rects(region, dbu))

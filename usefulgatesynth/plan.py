@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------
-# plan.py  Column geometry, Metal1 routing and pins of a cell
+# plan.py  Column geometry, routing, pins and Metal2 joins of a cell
 # ----------------------------------------------------------------------
 import heapq
+import itertools
 from dataclasses import dataclass, field
 
 import networkx as nx
@@ -11,9 +12,16 @@ from usefulgatesynth.generated import generated_json, write_text
 
 RAILS = {"n": "VSS", "p": "VDD"}
 
+# candidates tried on Metal1 before any Metal2 join
+METAL1_CANDIDATES = 9
+
 
 class RoutingError(UsefulError):
-    """No order of the chooser's list could be routed on Metal1."""
+    """No order of the chooser's list could be routed."""
+
+
+class JoinError(UsefulError):
+    """Metal2 joins of one candidate that break a Metal2 or Via1 rule."""
 
 
 def nm(value):
@@ -59,6 +67,12 @@ class Dimensions:
         self.via = rule("V1.a")
         self.via_enclosure = rule("V1.c")
         self.via_endcap = rule("V1.c1")
+        self.via_space = rule("V1.b")
+        self.m2_width = rule("M2.a")
+        self.m2_space = rule("M2.b")
+        self.m2_enclosure = rule("M2.c")
+        self.m2_endcap = rule("M2.c1")
+        self.m2_area = int(round(self.rules.value("M2.d") * 1e6))
         self.psd_enclosure = rule("pSD.c")
 
         site = self.template["site"]
@@ -85,6 +99,7 @@ class Dimensions:
         # A pin bar takes a Via1 with its endcap above and below, so the via can
         # slide along the bar with only V1.c at its sides.
         self.pin_height = max(self.via + 2 * self.via_endcap, self.contact_pad[1])
+        self.m2_wire = max(self.m2_width, self.via + 2 * self.m2_enclosure)
 
         # side margin: half a spacing rule to the boundary, and the pSD enclosure
         activ_margin = max(self.high(self.activ_space), self.psd_enclosure - self.psd_overhang)
@@ -168,7 +183,32 @@ def needs_contact(order):
     return result
 
 
-def place_columns(dims, order):
+def input_runs(order):
+    """Side-by-side columns of one input, each as (input, leaves, column indices)."""
+    runs = []
+    for index, leaf in enumerate(order["columns"]):
+        name = order["leaves"][leaf]["input"]
+        if runs and runs[-1][0] == name:
+            if leaf not in runs[-1][1]:
+                runs[-1][1].append(leaf)
+            runs[-1][2].append(index)
+        else:
+            runs.append((name, [leaf], [index]))
+    return runs
+
+
+def split_inputs(order):
+    """Inputs driving more than one run, in input order."""
+    names = [name for name, _, _ in input_runs(order)]
+    return [name for name in order["inputs"] if names.count(name) > 1]
+
+
+def pad_columns(order):
+    """Routing columns that give every pad and the output pin two pin track nodes."""
+    return 2 * (len(input_runs(order)) + 1)
+
+
+def place_columns(dims, order, spares=False):
     """Gate x positions from the gap kinds, and the routing columns."""
     ncols = len(order["columns"])
     contact = needs_contact(order)
@@ -208,6 +248,12 @@ def place_columns(dims, order):
         else:
             middle = gates[index - 1] + dims.snap_down((gates[index] - gates[index - 1]) // 2)
             columns.append({"x": middle, "gap": index, "part": "centre"})
+
+    # Spare columns go on the right of a short cell. They keep the contacted pitch
+    # to make a pin bar across them as long as any other.
+    if spares:
+        while len(columns) < pad_columns(order):
+            columns.append({"x": columns[-1]["x"] + dims.pitch["contacted"], "gap": None, "part": "spare"})
 
     # centre the content on whole sites
     span = columns[-1]["x"] - columns[0]["x"] + 2 * dims.margin
@@ -293,6 +339,11 @@ class Grid:
                     length = tracks[ti + 1][1] - tracks[ti][1]
                     self.graph.add_edge((ci, ti), (ci, ti + 1), length=length)
 
+        # neighbours with edge lengths, sorted, for the router's inner loop
+        self.adjacent = {node: [(other, self.graph.edges[node, other]["length"])
+                                for other in sorted(self.graph.neighbors(node))]
+                         for node in self.graph.nodes}
+
     def column_of(self, gap, part=None):
         found = [ci for ci, column in enumerate(self.columns)
                  if column["gap"] == gap and (part is None or column["part"] == part)]
@@ -307,65 +358,104 @@ class Grid:
 @dataclass
 class Net:
     name: str
-    terminals: list          # each a list of alternative nodes
-    pins: list = field(default_factory=list)   # alternative node pairs; one must be taken
+    terminals: list                             # each a list of alternative nodes
+    pins: list = field(default_factory=list)    # groups of alternative node pairs
+    runs: list = field(default_factory=list)    # the input run of each group
     nodes: set = field(default_factory=set)
     edges: set = field(default_factory=set)
+    pads: list = field(default_factory=list)    # the pair taken in each group
     pin: tuple = None
 
 
 def steiner(grid, net, cost, blocked):
-    """Grow a tree from the first terminal to each other, nearest first."""
+    """Grow a tree from the pin or first terminal to each other, nearest first.
+
+    Each group of pins is met by one whole pair, both nodes and the edge between
+    them. The tree grows from the first group's pair, which is the pin bar.
+    """
     terminals = [set(t) - blocked for t in net.terminals]
-    if any(not t for t in terminals):
+    groups = [[tuple(sorted(pair)) for pair in group if not set(pair) & blocked] for group in net.pins]
+    if any(not t for t in terminals) or any(not group for group in groups):
         return None
     tree_nodes = set()
     tree_edges = set()
-    if net.pins:
-        options = [(sum(cost(node) for node in pair), pair) for pair in net.pins
-                   if not set(pair) & blocked]
-        if not options:
-            return None
-        _, pair = min(options)
+    pads = [None] * len(groups)
+    if groups:
+        _, pair = min((sum(cost(node) for node in pair), pair) for pair in groups[0])
         tree_nodes.update(pair)
-        tree_edges.add(tuple(sorted(pair)))
-        pin = pair
+        tree_edges.add(pair)
+        pads[0] = pair
     else:
-        pin = None
         first = min(terminals[0], key=lambda node: (cost(node), node))
         tree_nodes.add(first)
+
     pending = [t for t in terminals if not t & tree_nodes]
-    while pending:
+    open_groups = list(range(1, len(groups)))
+    while pending or open_groups:
+        targets = set().union(*pending)
+
+        # pair ends; a pair with both nodes in the tree but no edge would close a loop
+        partners = {}
+        for index in open_groups:
+            for a, b in groups[index]:
+                if a in tree_nodes and b in tree_nodes:
+                    continue
+                partners.setdefault(a, []).append((b, index))
+                partners.setdefault(b, []).append((a, index))
+
+        # Dijkstra from the whole tree
+        # An entry flagged 1 reaches the far node of a pair from its near node, and
+        # a pair counts as reached only then.
         distance = {node: 0 for node in tree_nodes}
         previous = {}
-        heap = [(0, node) for node in sorted(tree_nodes)]
+        heap = [(0, node, 0) for node in sorted(tree_nodes)]
         heapq.heapify(heap)
-        targets = set().union(*pending)
         reached = None
         while heap:
-            dist, node = heapq.heappop(heap)
+            entry = heapq.heappop(heap)
+            dist, node = entry[0], entry[1]
+            if entry[2] == 1:
+                reached = entry
+                break
             if dist > distance.get(node, float("inf")):
                 continue
             if node in targets:
-                reached = node
+                reached = entry
                 break
-            for other in sorted(grid.graph.neighbors(node)):
+            for partner, index in sorted(partners.get(node, [])):
+                if partner not in tree_nodes:
+                    step = grid.graph.edges[node, partner]["length"] + cost(partner)
+                    heapq.heappush(heap, (dist + step, partner, 1, index, node))
+            for other, length in grid.adjacent[node]:
                 if other in blocked:
                     continue
-                step = grid.graph.edges[node, other]["length"] + cost(other)
+                step = length + cost(other)
                 if dist + step < distance.get(other, float("inf")):
                     distance[other] = dist + step
                     previous[other] = node
-                    heapq.heappush(heap, (dist + step, other))
+                    heapq.heappush(heap, (dist + step, other, 0))
         if reached is None:
             return None
-        node = reached
+
+        node = reached[1] if reached[2] == 0 else reached[4]
         while node not in tree_nodes:
             tree_nodes.add(node)
             tree_edges.add(tuple(sorted((node, previous[node]))))
             node = previous[node]
+        if reached[2] == 1:
+            _, far, _, index, near = reached
+            pair = tuple(sorted((near, far)))
+            tree_nodes.add(far)
+            tree_edges.add(pair)
+            pads[index] = pair
+
+        # a path along the pin track can take a pair on its way
         pending = [t for t in pending if not t & tree_nodes]
-    return tree_nodes, tree_edges, pin
+        for index in open_groups:
+            if pads[index] is None:
+                pads[index] = next((pair for pair in groups[index] if pair in tree_edges), None)
+        open_groups = [index for index in open_groups if pads[index] is None]
+    return tree_nodes, tree_edges, pads
 
 
 def negotiate(grid, nets, fixed, iterations):
@@ -376,18 +466,20 @@ def negotiate(grid, nets, fixed, iterations):
     for _ in range(iterations):
         usage = {}
         for net in nets:
-            net.nodes, net.edges, net.pin = set(), set(), None
+            net.nodes, net.edges, net.pads, net.pin = set(), set(), [], None
         for net in nets:
             blocked = {node for node, owner in fixed.items() if owner != net.name}
 
             def cost(node, net=net):
-                others = len(usage.get(node, set()) - {net.name})
+                names = usage.get(node, ())
+                others = len(names) - (net.name in names)
                 return (base + history.get(node, 0)) * (1 + present * others)
 
             result = steiner(grid, net, cost, blocked)
             if result is None:
                 return False
-            net.nodes, net.edges, net.pin = result
+            net.nodes, net.edges, net.pads = result
+            net.pin = net.pads[0] if net.pads else None
             for node in net.nodes:
                 usage.setdefault(node, set()).add(net.name)
         overused = [node for node, names in usage.items() if len(names) > 1]
@@ -403,8 +495,9 @@ def negotiate(grid, nets, fixed, iterations):
 # Plan of one order
 # ======================================================================
 
-def plan_order(dims, order, iterations=80):
-    gates, kinds, columns, width, contact = place_columns(dims, order)
+def plan_order(dims, order, iterations=80, spares=False, joins="metal1"):
+    """Route one order; with Metal2 joins every run of a split input is a net of its own."""
+    gates, kinds, columns, width, contact = place_columns(dims, order, spares)
     tracks = dims.tracks()
     grid = Grid(columns, tracks)
     row = {"n": grid.track_index["row_n"], "p": grid.track_index["row_p"]}
@@ -441,23 +534,30 @@ def plan_order(dims, order, iterations=80):
                 else:
                     terminals.setdefault(net, []).append([node])
 
-    # input pins: the two routing columns beside one of the input's gates
-    inputs = order["inputs"]
-    by_input = {name: [] for name in inputs}
-    for index, leaf in enumerate(order["columns"]):
-        by_input[order["leaves"][leaf]["input"]].append(index)
+    # run pads: the two routing columns beside one of the run's gates
+    runs = input_runs(order)
+    split = split_inputs(order) if joins == "metal2" else []
     nets = []
     output = order["output"]
     pairs_y = [((ci, pin_track), (ci + 1, pin_track)) for ci in range(len(columns) - 1)]
-    nets.append(Net(output, terminals.pop(output, []), pins=pairs_y))
+    nets.append(Net(output, terminals.pop(output, []), pins=[pairs_y]))
     for name in sorted(terminals, key=lambda net: (net[0], net)):
         nets.append(Net(name, terminals[name]))
-    for name in inputs:
-        pairs = []
-        for index in by_input[name]:
-            left, right = grid.beside(gates[index])
-            pairs.append(((left, pin_track), (right, pin_track)))
-        nets.append(Net(name, [], pins=pairs))
+    for name in order["inputs"]:
+        own = [number for number, run in enumerate(runs) if run[0] == name]
+        groups = []
+        for number in own:
+            pairs = []
+            for index in runs[number][2]:
+                left, right = grid.beside(gates[index])
+                pairs.append(((left, pin_track), (right, pin_track)))
+            groups.append(pairs)
+        # runs of a split input route apart under the input's name
+        if name in split:
+            for number, group in zip(own, groups):
+                nets.append(Net(name, [], pins=[group], runs=[number]))
+        else:
+            nets.append(Net(name, [], pins=groups, runs=own))
 
     if not negotiate(grid, nets, fixed, iterations):
         return None
@@ -486,7 +586,7 @@ def plan_order(dims, order, iterations=80):
         "tracks": tracks, "nets": nets, "fixed": fixed, "owner": owner,
         "diffusion": diffusion, "extra_contacts": extra_contacts,
         "rail_columns": rail_columns, "activ": rects, "extents": extents,
-        "by_input": by_input, "pin_track": pin_track,
+        "runs": runs, "pin_track": pin_track, "split": split,
     }
 
 
@@ -522,7 +622,7 @@ def shapes(dims, order, routed):
     ys = [y for _, y in tracks]
     low_half, high_half = dims.low(dims.m1_width), dims.high(dims.m1_width)
     plan = {"activ": [], "gates": [], "poly_straps": [], "poly_contacts": [],
-            "activ_contacts": [], "metal1": [], "pins": []}
+            "activ_contacts": [], "metal1": [], "pins": [], "metal2": [], "vias": []}
 
     for side in ("n", "p"):
         for rect in routed["activ"][side]:
@@ -534,17 +634,18 @@ def shapes(dims, order, routed):
         plan["gates"].append({"x": um(x), "y0": um(low), "y1": um(high),
                               "input": order["leaves"][order["columns"][index]]["input"]})
 
-    # poly pads, straps and input pins
+    # poly straps and pads, one of each a run
     pin_y = ys[routed["pin_track"]]
     for net in routed["nets"]:
-        if net.name not in routed["by_input"]:
+        if net.name not in order["inputs"]:
             continue
-        left, right = sorted(node[0] for node in net.pin)
-        pad_x = next(x for x in gates if xs[left] < x < xs[right])
-        plan["poly_contacts"].append({"x": um(pad_x), "y": um(pin_y), "net": net.name})
-        indices = routed["by_input"][net.name]
-        plan["poly_straps"].append({"x0": um(gates[indices[0]]), "x1": um(gates[indices[-1]]),
-                                    "y": um(pin_y), "input": net.name})
+        for number, pair in zip(net.runs, net.pads):
+            _, leaves, indices = routed["runs"][number]
+            left, right = sorted(node[0] for node in pair)
+            pad_x = next(gates[index] for index in indices if xs[left] < gates[index] < xs[right])
+            plan["poly_contacts"].append({"x": um(pad_x), "y": um(pin_y), "net": net.name, "leaves": leaves})
+            plan["poly_straps"].append({"x0": um(gates[indices[0]]), "x1": um(gates[indices[-1]]),
+                                        "y": um(pin_y), "input": net.name, "leaves": leaves})
 
     # diffusion contacts
     for item in routed["diffusion"] + routed["extra_contacts"]:
@@ -572,16 +673,52 @@ def shapes(dims, order, routed):
                           "to": [um(xs[ci]), um(row_y)], "width": "contact"})
     plan["metal1"] = wires
 
-    # pins: the pad pair for inputs, the output's pad pair
-
+    # pins: the first pad pair of an input, every pad pair of a split input, the output's pad pair
+    bars = {}
     for net in routed["nets"]:
         if net.pin is None:
             continue
         left, right = sorted(node[0] for node in net.pin)
-        rect = [xs[left] - low_half, pin_y - dims.low(dims.pin_height),
-                xs[right] + high_half, pin_y + dims.high(dims.pin_height)]
+        rect = (xs[left] - low_half, pin_y - dims.low(dims.pin_height),
+                xs[right] + high_half, pin_y + dims.high(dims.pin_height))
         plan["pins"].append({"net": net.name, "rect": [um(v) for v in rect]})
+        if net.name in routed["split"]:
+            bars.setdefault(net.name, []).append(rect)
+
+    # Metal2 joins of the split inputs
+    wires, vias = metal2_joins(dims, bars)
+    plan["metal2"] = [{"net": name, "rect": [um(v) for v in rect]} for name, rect in wires]
+    plan["vias"] = [{"net": name, "x": um(x), "y": um(y)} for name, x, y in vias]
     return plan
+
+
+def metal2_joins(dims, bars):
+    """One straight Metal2 wire a split input, on a Via1 in the middle of each of its pin bars.
+
+    bars maps an input to its pin bars (x0, y0, x1, y1) in nm, all on the pin track.
+    """
+    wires = []
+    vias = []
+    for name in sorted(bars):
+        centres = sorted((dims.snap_down((x0 + x1) // 2), (y0 + y1) // 2) for x0, y0, x1, y1 in bars[name])
+        y = centres[0][1]
+        vias += [(name, x, y) for x, _ in centres]
+        rect = (centres[0][0] - dims.low(dims.via) - dims.m2_endcap, y - dims.low(dims.m2_wire),
+                centres[-1][0] + dims.high(dims.via) + dims.m2_endcap, y + dims.high(dims.m2_wire))
+        area = (rect[2] - rect[0]) * (rect[3] - rect[1])
+        if area < dims.m2_area:
+            raise JoinError("the Metal2 of %s covers %.4f um2, under M2.d" % (name, area / 1e6))
+        wires.append((name, rect))
+
+    # one Metal2 track, so the wires of two inputs must keep M2.b along it
+    for (name_a, a), (name_b, b) in itertools.combinations(sorted(wires, key=lambda wire: wire[1]), 2):
+        if b[0] - a[2] < dims.m2_space:
+            raise JoinError("the Metal2 of %s and %s overlap on the pin track" % (name_a, name_b))
+    for (name_a, xa, _), (name_b, xb, _) in itertools.combinations(sorted(vias, key=lambda via: via[1]), 2):
+        if xb - xa - dims.via < dims.via_space:
+            raise JoinError("the Via1s of %s at %.3f um and of %s at %.3f um are closer than V1.b"
+                            % (name_a, um(xa), name_b, um(xb)))
+    return wires, vias
 
 
 def check_order(order):
@@ -593,7 +730,9 @@ def check_order(order):
     columns = order["columns"]
     if not columns:
         raise UsefulError("order of %s has no columns" % order["cell"])
-    for leaf in columns:
+    for index, leaf in enumerate(columns):
+        if index > 0 and leaf != columns[index - 1] and leaf in columns[:index]:
+            raise UsefulError("order of %s: the columns of leaf %s are not side by side" % (order["cell"], leaf))
         if leaf not in order["leaves"]:
             raise UsefulError("order of %s: column leaf %s is not among its leaves" % (order["cell"], leaf))
         data = order["leaves"][leaf]
@@ -620,42 +759,64 @@ def count_breaks(order):
 
 
 def make_plan(order, rules, template, bands, iterations=80):
-    """Plan the first order of the chooser's list that routes; report every failure."""
+    """Plan the first candidate order that routes, on Metal1 alone if any does; report every failure.
+
+    The first METAL1_CANDIDATES candidates are tried on Metal1, each without spare
+    columns and then with them. Only if none routes are the candidates with a split
+    input tried again with Metal2 joins.
+    """
     dims = Dimensions(rules, template, bands)
-    candidates = [order] + list(order.get("alternatives", []))
-    tried = []
-    for index, candidate in enumerate(candidates):
+    candidates = []
+    for candidate in [order] + list(order.get("alternatives", [])):
         candidate = dict(candidate)
         for key in ("cell", "expression", "drive", "rows", "inputs", "output"):
             if key in order:
                 candidate.setdefault(key, order[key])
         check_order(candidate)
-        routed = plan_order(dims, candidate, iterations)
+        candidates.append(candidate)
+
+    attempts = [(index, candidate, "metal1") for index, candidate in enumerate(candidates[:METAL1_CANDIDATES])]
+    attempts += [(index, candidate, "metal2") for index, candidate in enumerate(candidates)
+                 if split_inputs(candidate)]
+    tried = []
+    for index, candidate, joins in attempts:
         label = " ".join(candidate["columns"])
-        if routed is None:
-            tried.append(label)
-            continue
-        plan = shapes(dims, candidate, routed)
-        plan.update({
-            "generator": "python -m usefulgatesynth plan (usefulgatesynth/plan.py)",
-            "cell": order["cell"],
-            "width": um(routed["width"]),
-            "height": um(dims.height),
-            "rows": order["rows"],
-            "ports": [order["output"]] + list(order["inputs"]) + ["VDD", "VSS"],
-            "order_rank": index,
-            "columns": candidate["columns"],
-            "gap_kinds": routed["kinds"],
-            "gate_pitches": {kind: um(value) for kind, value in dims.pitch.items()},
-            "tracks": [{"name": name, "y": um(y)} for name, y in routed["tracks"]],
-            "routing_columns": [{"x": um(c["x"]), "gap": c["gap"], "part": c["part"]}
-                                for c in routed["columns"]],
-            "breaks": count_breaks(candidate),
-            "metal2": [],
-            "tried": tried,
-        })
-        return plan
-    raise RoutingError("%s does not route on Metal1; orders tried: %s"
+        # spare columns only after a short cell fails without them
+        short = len(place_columns(dims, candidate)[2]) < pad_columns(candidate)
+        for spares in (False, True) if short else (False,):
+            how = "Metal1" if joins == "metal1" else "Metal2 joins of " + " ".join(split_inputs(candidate))
+            if spares:
+                how += " with spare columns"
+            routed = plan_order(dims, candidate, iterations, spares, joins)
+            if routed is None:
+                tried.append("%s (%s)" % (label, how))
+                continue
+            try:
+                plan = shapes(dims, candidate, routed)
+            except JoinError as error:
+                tried.append("%s (%s: %s)" % (label, how, error))
+                break
+            plan.update({
+                "generator": "python -m usefulgatesynth plan (usefulgatesynth/plan.py)",
+                "cell": order["cell"],
+                "width": um(routed["width"]),
+                "height": um(dims.height),
+                "rows": order["rows"],
+                "ports": [order["output"]] + list(order["inputs"]) + ["VDD", "VSS"],
+                "order_rank": index,
+                "columns": candidate["columns"],
+                "gap_kinds": routed["kinds"],
+                "gate_pitches": {kind: um(value) for kind, value in dims.pitch.items()},
+                "tracks": [{"name": name, "y": um(y)} for name, y in routed["tracks"]],
+                "routing_columns": [{"x": um(c["x"]), "gap": c["gap"], "part": c["part"]}
+                                    for c in routed["columns"]],
+                "breaks": count_breaks(candidate),
+                "joins": joins,
+                "spare_columns": sum(1 for column in routed["columns"] if column["part"] == "spare"),
+                "tried": tried,
+            })
+            return plan
+    raise RoutingError("%s does not route on Metal1 or with Metal2 joins; orders tried: %s"
                        % (order["cell"], "; ".join(tried)))
 
 

@@ -1,6 +1,6 @@
 # usefulgatesynth
 
-usefulgatesynth turns a Boolean expression and a drive into a finished IHP SG13G2 standard cell: one complementary CMOS stage (complex AOI and OAI gates, wide NAND and NOR gates) drawn in 3.78 um rows beside sg13g2_stdcell. The Python package derives the pull-down and pull-up networks, sizes every device for the worst conducting path, chooses a gate order with the fewest diffusion breaks, writes the schematic and routes the cell on Metal1. KLayout macros draw the GDS and write the LEF abstract.
+usefulgatesynth turns a Boolean expression and a drive into a finished IHP SG13G2 standard cell: one complementary CMOS stage (complex AOI and OAI gates, wide NAND and NOR gates) drawn in 3.78 um rows beside sg13g2_stdcell. The Python package derives the pull-down and pull-up networks, sizes every device for the worst conducting path, chooses a gate order with the fewest diffusion breaks, writes the schematic and routes the cell on Metal1, with a straight Metal2 wire joining the pads of a repeated input where Metal1 cannot. KLayout macros draw the GDS and write the LEF abstract.
 
 ## 1 Fresh machine
 

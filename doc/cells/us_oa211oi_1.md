@@ -40,4 +40,4 @@ Widths are totals over all fingers.
 | D | 4 | 1.200 | 3.360 |
 
 The diffusion has 0 breaks in the nMOS network and 0 in the pMOS network.
-The layout uses Metal1 and poly only (0 Metal2 shapes).
+The layout uses Metal1 and poly only.
