@@ -8,7 +8,7 @@ RULES   := tech/sg13g2_rules.json
 TEMPLATE:= tech/sg13g2_template.json
 SOURCES := $(wildcard usefulgatesynth/*.py usefulgatesynth/templates/*.j2 layout/*.rb) cells/catalog.toml
 
-.PHONY: all install cells test signoff cases check views tech clean
+.PHONY: all install cells test signoff cases check views tech clean ordering-report
 .DELETE_ON_ERROR:
 
 all: install cells
@@ -67,7 +67,11 @@ cases: build/.installed
 	signoff run tests/signoff/repeated_inputs.toml --only drc,lvs,lef,logic | tee build/cases/signoff.out
 	@tail -n 1 build/cases/signoff.out | grep -Eq '^SIGNOFF PARTIAL'
 
-check: all test signoff cases
+# the chooser against the exhaustive search; prints every miss
+ordering-report: build/.installed
+	$(PYTHON) -m usefulgatesynth ordering-report
+
+check: all test ordering-report signoff cases
 
 clean:
 	rm -rf build

@@ -25,7 +25,7 @@ The table lists the nine findings R1 to R9.
      - With fingers D 3, A 2, B 3, C 3, the even group A ends on one net at both sides, so the common Euler path of us_oa211oi_1 scores two breaks and a chooser that reads the PDN only ties the optimum.
      - blocks the mission
      - Even groups are loops, and the chooser tries F and F + 1 fingers for every input.
-     - ``tests/test_ordering.py`` requires no break for us_oa211oi_1. The zero-break test over every catalogue cell and the fault ``euler_ignores_pun`` are not built yet (``brief:euler_ignores_pun``).
+     - ``tests/test_ordering.py``: ``test_chooser_has_no_break_wherever_the_optimum_has_none`` takes every catalogue cell whose exhaustive optimum has no break (9 of 10, us_oa211oi_1 among them) and requires the chooser's first choice to have none in either network, counted again by the break DP on the real networks. The fault ``euler_ignores_pun`` (the chooser given the PDN nets for both networks) fails that test in ``signoff run``.
    * - R2
      - Bands that ignored the poly end cap, pSD.i and pSD.j put gates too near the ties and the implant edges, and a 0.25 um finger of D could not hold a contact.
      - blocks the central release
@@ -65,7 +65,7 @@ The table lists the nine findings R1 to R9.
      - A series order fixed before the gate order put C1 of us_o221ai_1 at the output, which forces a break.
      - degrades a figure
      - The chooser searches the order of the free members of every series group.
-     - The chooser searches series orders now. The ordering report that shows us_o221ai_1 is not built yet (``brief:ordering_report``).
+     - ``doc/ordering.md`` (``make ordering-report``) lists the chooser's series orders beside those of an optimal sequence. For us_o221ai_1 both put C1 in the middle of the pull-down stack, ``(A1|A2) C1 (B1|B2)``, with no break. ``tests/test_ordering.py`` requires the exhaustive search to find one break with C1 held at the output and none without, in both orders of the series group.
 
 2 Cases of the second review
 ----------------------------

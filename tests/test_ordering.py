@@ -17,12 +17,23 @@ from usefulgatesynth.catalog import load
 from usefulgatesynth.errors import UsefulError
 from usefulgatesynth.expr import parse
 from usefulgatesynth.networks import build, device_nets, series_orders, with_series_order
-from usefulgatesynth.ordering import Group, Order, OrderError, _longest_run, breaks, choose, order_cell, orient
+from usefulgatesynth.ordering import (
+    Group,
+    Order,
+    OrderError,
+    _longest_run,
+    breaks,
+    choose,
+    exhaustive,
+    order_cell,
+    orient,
+)
 from usefulgatesynth.sizing import size
 
 ROOT = Path(__file__).parent.parent
 BREAKS = tomllib.loads((ROOT / "tests" / "cases" / "ordering_breaks.toml").read_text())
 BEST = tomllib.loads((ROOT / "tests" / "cases" / "ordering_catalogue.toml").read_text())
+SEARCH = tomllib.loads((ROOT / "tests" / "cases" / "ordering_exhaustive.toml").read_text())
 WORKED = "!(D | A & (B | C))"
 JSON_KEYS = {
     "cell", "expression", "drive", "rows", "inputs", "output", "columns", "leaves",
@@ -474,3 +485,104 @@ def test_orders_with_an_input_side_by_side_come_first_at_equal_breaks():
     assert orders[0].split_inputs == 0
     keys = [(order.total_breaks, order.split_inputs) for order in orders]
     assert keys == sorted(keys) and (0, 1) in keys
+
+
+# ----------------------------------------------------------------------
+# Exhaustive search
+# ----------------------------------------------------------------------
+
+def sequences_by_enumeration(networks, sizing):
+    """Every sequence of the space, listed one by one, with its break count."""
+    leaves = list(networks.leaves)
+    found = []
+    for orders in series_orders(networks):
+        variant = with_series_order(networks, orders)
+        for order in itertools.permutations(leaves):
+            for raised in itertools.product((0, 1), repeat=len(leaves)):
+                sequence = [(leaf, sizing.leaves[leaf].fingers + extra) for leaf, extra in zip(order, raised)]
+                found.append((breaks(sequence, variant.pdn), breaks(sequence, variant.pun), sequence))
+    return found
+
+
+@pytest.mark.parametrize("name", sorted(SEARCH))
+def test_exhaustive_count_against_hand_enumeration(name):
+    case = SEARCH[name]
+    networks = build(parse(case["expression"]), case.get("late", ""))
+    sizing = size(networks, 1)
+    assert {leaf: sizing.leaves[leaf].fingers for leaf in networks.leaves} == case["fingers"]
+    result = exhaustive(networks, sizing)
+    assert result.sequences == case["sequences"]
+    assert result.total_breaks == case["least_breaks"]
+    assert result.columns == case["least_columns"]
+
+    listed = sequences_by_enumeration(networks, sizing)
+    assert len(listed) == case["sequences"]
+    assert min(n + p for n, p, _ in listed) == case["least_breaks"]
+
+
+@pytest.mark.parametrize("expression", [
+    WORKED,
+    "!((A1 | A2) & (B1 | B2))",
+    "!(A1 & A2 | B1 | C1)",
+    "!(A & B | A & C)",
+    "!(A & B | C & D)",
+])
+def test_exhaustive_agrees_with_enumeration(expression):
+    networks = build(parse(expression))
+    sizing = size(networks, 1)
+    listed = sequences_by_enumeration(networks, sizing)
+    result = exhaustive(networks, sizing)
+    least = min(n + p for n, p, _ in listed)
+    assert result.sequences == len(listed)
+    assert result.total_breaks == least
+    assert result.columns == min(sum(f for _, f in sequence) for n, p, sequence in listed if n + p == least)
+
+    # the sequence it returns reaches what it claims
+    assert sum(fingers for _, fingers in result.sequence) == result.columns
+    assert breaks(result.sequence, result.networks.pdn) == result.breaks["n"]
+    assert breaks(result.sequence, result.networks.pun) == result.breaks["p"]
+
+
+@pytest.mark.parametrize("expression", [
+    "!((A1 | A2) & (B1 | B2) & C1)",
+    "!(C1 & (A1 | A2) & (B1 | B2))",
+])
+def test_exhaustive_takes_the_least_whichever_order_comes_first(expression):
+    # the series order with C1 at the output breaks once; the one with C1 inside does not
+    networks = build(parse(expression))
+    result = exhaustive(networks, size(networks, 1))
+    assert result.total_breaks == 0
+    assert result.series["n"][0]["order"][1] == "C1"
+    forced = build(parse(expression), "C1")
+    assert exhaustive(forced, size(forced, 1)).total_breaks == 1
+
+
+def test_exhaustive_refuses_foreign_sizing():
+    networks = build(parse(WORKED))
+    other = size(build(parse("!(A & B)")), 1)
+    with pytest.raises(OrderError, match="does not belong"):
+        exhaustive(networks, other)
+
+
+@pytest.fixture(scope="module")
+def catalogue_choices():
+    result = {}
+    for entry in load(ROOT / "cells" / "catalog.toml"):
+        chosen = order_cell(entry)[0]
+        result[entry.name] = (chosen, exhaustive(chosen.networks, chosen.sizing))
+    return result
+
+
+def test_chooser_has_no_break_wherever_the_optimum_has_none(catalogue_choices):
+    zero = [name for name, (_, best) in catalogue_choices.items() if best.total_breaks == 0]
+    assert "us_oa211oi_1" in zero and len(zero) >= 9
+    for name in zero:
+        chosen = catalogue_choices[name][0]
+        found = (breaks(chosen.sequence, chosen.networks.pdn), breaks(chosen.sequence, chosen.networks.pun))
+        assert found == (0, 0), f"{name}: chooser breaks {found}, optimum none"
+
+
+def test_chooser_reaches_the_optimum_on_every_catalogue_cell(catalogue_choices):
+    for name, (chosen, best) in catalogue_choices.items():
+        real = breaks(chosen.sequence, chosen.networks.pdn) + breaks(chosen.sequence, chosen.networks.pun)
+        assert real == chosen.total_breaks == best.total_breaks, name

@@ -265,12 +265,18 @@ def command_build(arguments):
     return 0
 
 
+# commands with parsers of their own
+MODULES = {"rules": "rules", "template": "template", "ordering-report": "report"}
+
+
 def make_parser():
     parser = Parser(prog="usefulgatesynth")
     commands = parser.add_subparsers(dest="command", required=True)
 
     commands.add_parser("rules", help="write the rule table from the kit's DRC decks", add_help=False)
     commands.add_parser("template", help="measure the kit's cells into the template", add_help=False)
+    commands.add_parser("ordering-report", help="compare the gate order with the exhaustive search",
+                        add_help=False)
 
     cell = commands.add_parser("cell", help="build one cell from an expression")
     cell.add_argument("--expr", required=True)
@@ -292,8 +298,8 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     parser = make_parser()
     try:
-        if argv and argv[0] in ("rules", "template"):
-            module = __import__("usefulgatesynth." + argv[0], fromlist=["main"])
+        if argv and argv[0] in MODULES:
+            module = __import__("usefulgatesynth." + MODULES[argv[0]], fromlist=["main"])
             return module.main(argv[1:])
         arguments = parser.parse_args(argv)
         if arguments.command == "cell":

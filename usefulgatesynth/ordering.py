@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 from __future__ import annotations
 
+import functools
 import math
 from dataclasses import dataclass, field
 
@@ -90,6 +91,17 @@ def _leaf_nets(sequence, network: nx.MultiGraph) -> dict[str, tuple[str, str]]:
 # Break count
 # ----------------------------------------------------------------------
 
+@functools.lru_cache(maxsize=None)
+def _advance(front: tuple, ends: tuple) -> tuple:
+    """One step of the break DP: the nets that can face right, with their least breaks."""
+    new: dict[str, int] = {}
+    for left, right in ends:
+        cost = min((count + (end != left) for end, count in front), default=0)
+        if right not in new or cost < new[right]:
+            new[right] = cost
+    return tuple(sorted(new.items()))
+
+
 def breaks(sequence, network: nx.MultiGraph) -> int:
     """Least diffusion breaks of one network for a column sequence.
 
@@ -98,14 +110,10 @@ def breaks(sequence, network: nx.MultiGraph) -> int:
     both sides, whichever of its two nets that is.
     """
     nets = _leaf_nets(sequence, network)
-    best: dict[str | None, int] = {None: 0}
+    front: tuple = ()
     for leaf, fingers in sequence:
-        new: dict[str | None, int] = {}
-        for left, right in _ends(nets[leaf], fingers):
-            cost = min(count + (end is not None and end != left) for end, count in best.items())
-            new[right] = min(new.get(right, cost), cost)
-        best = new
-    return min(best.values())
+        front = _advance(front, tuple(_ends(nets[leaf], fingers)))
+    return min(count for _, count in front)
 
 
 # ----------------------------------------------------------------------
@@ -375,16 +383,10 @@ def _common_paths(leaves: list[str], least: dict[str, int], nets: dict[str, dict
 
     def step(front: tuple, ends: list[tuple[str, str]]) -> tuple[tuple, int]:
         key = (front, ends[0], ends[1])
-        if key in steps:
-            return steps[key]
-        new: dict[str, int] = {}
-        for left, right in ends:
-            cost = min((count + (end != left) for end, count in front), default=0)
-            if right not in new or cost < new[right]:
-                new[right] = cost
-        result = (tuple(sorted(new.items())), min(new.values()))
-        steps[key] = result
-        return result
+        if key not in steps:
+            following = _advance(front, tuple(ends))
+            steps[key] = (following, min(count for _, count in following))
+        return steps[key]
 
     found: list[list[tuple[str, int]]] = []
     failed: set = set()
@@ -510,6 +512,90 @@ def choose(networks: Networks, sizing: Sizing, late: str = "") -> list[Order]:
     for index, order in enumerate(orders):
         order.alternatives = orders[index + 1 : index + 1 + ALTERNATIVES]
     return orders
+
+
+# ----------------------------------------------------------------------
+# Exhaustive search
+# ----------------------------------------------------------------------
+
+@dataclass
+class Exhaustive:
+    """Least breaks over the chooser's whole space, with one sequence reaching it."""
+
+    sequences: int
+    breaks: dict[str, int]
+    columns: int
+    sequence: list[tuple[str, int]]
+    series: dict[str, list[dict]]
+    networks: Networks = field(repr=False)
+
+    @property
+    def total_breaks(self) -> int:
+        return self.breaks["n"] + self.breaks["p"]
+
+
+def exhaustive(networks: Networks, sizing: Sizing) -> Exhaustive:
+    """Evaluate every series order, input order and finger count (F or F + 1).
+
+    Each sequence is scored by the break DP of both networks. Sequences that
+    reach the same DP state after a common prefix share the evaluation of
+    their remaining columns, so every sequence is counted without being
+    stored. Ties go to fewer columns, then to fewer nMOS breaks.
+    """
+    leaves = list(networks.leaves)
+    if set(leaves) != set(sizing.leaves):
+        raise OrderError("the sizing does not belong to these networks")
+    least = {leaf: sizing.leaves[leaf].fingers for leaf in leaves}
+    full = (1 << len(leaves)) - 1
+
+    total = 0
+    best = None
+    for orders in series_orders(networks):
+        variant = with_series_order(networks, orders)
+        nets = {side: device_nets(variant.graph(side)) for side in SIDES}
+        moves = [
+            (index, leaf, fingers, tuple(_ends(nets["n"][leaf], fingers)), tuple(_ends(nets["p"][leaf], fingers)))
+            for index, leaf in enumerate(leaves)
+            for fingers in (least[leaf], least[leaf] + 1)
+        ]
+        memo: dict = {}
+
+        def rest(used: int, front_n: tuple, front_p: tuple):
+            """(sequences, best key, best tail) over every completion of a prefix."""
+            if used == full:
+                count_n = min(count for _, count in front_n)
+                count_p = min(count for _, count in front_p)
+                return 1, (count_n + count_p, 0, count_n), ()
+            key = (used, front_n, front_p)
+            if key in memo:
+                return memo[key]
+            count = 0
+            found = None
+            for index, leaf, fingers, ends_n, ends_p in moves:
+                if used >> index & 1:
+                    continue
+                below, score, tail = rest(used | 1 << index, _advance(front_n, ends_n), _advance(front_p, ends_p))
+                count += below
+                score = (score[0], score[1] + fingers, score[2])
+                if found is None or score < found[0]:
+                    found = (score, ((leaf, fingers),) + tail)
+            memo[key] = (count, found[0], found[1])
+            return memo[key]
+
+        count, score, sequence = rest(0, (), ())
+        total += count
+        if best is None or score < best[0]:
+            best = (score, list(sequence), variant)
+
+    (breaks_total, columns, breaks_n), sequence, variant = best
+    return Exhaustive(
+        sequences=total,
+        breaks={"n": breaks_n, "p": breaks_total - breaks_n},
+        columns=columns,
+        sequence=sequence,
+        series=describe_series(variant),
+        networks=variant,
+    )
 
 
 def series_combinations(tree: Node, late: str = "") -> int:

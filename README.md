@@ -9,7 +9,7 @@ Two commands set up and exercise a fresh machine from the repository root.
 | command | what it does |
 |---|---|
 | `make` | installs the Python packages of `requirements.txt` and this package in editable mode, and builds the default cell set (the Makefile's `CELLS`, now us_oa211oi_1) into `build/` |
-| `make check` | runs everything CI runs: the unit tests, the build and `signoff run signoff/usefulgatesynth.toml` |
+| `make check` | runs everything CI runs: the unit tests, the ordering report, the build and `signoff run signoff/usefulgatesynth.toml` |
 
 `.ci/run` installs what it uses and calls `make check`.
 
@@ -82,6 +82,12 @@ Bad input is refused with a message and exit status 2 before anything is written
 | kit LEF | `$PDK_ROOT/ihp-sg13g2/` plus the template's `sources.lef` is missing (`PDK_ROOT` defaults to `/opt/pdk`) |
 | `klayout` | it is not on PATH or a macro fails |
 
+### 3.4 Gate order and delay estimate
+
+`make ordering-report` runs the gate-order chooser and an exhaustive search of the same space (every series order, input order and finger count F or F + 1) on every catalogue cell and writes `doc/ordering.md`. It prints each cell on which the chooser has more diffusion breaks than the exhaustive least, and exits with status 1 when fewer than 9 of 10 cells reach it.
+
+`usefulgatesynth/elmore.py` estimates tpHL and tpLH as 0.69 times the Elmore time constant of the worst conducting path, with every node on that path at its full diffusion capacitance. Its unit figures for SG13G2 are not fitted yet, so it is tested only against hand-worked cases, among them section 4 of 'Exercise 21: complex gate D plus A times (B plus C), sizing and Elmore delays'.
+
 ## 4 Repository
 
 The folders below hold the sources. Generated files name their generator in their first line.
@@ -96,6 +102,6 @@ The folders below hold the sources. Generated files name their generator in thei
 | `benches/` | ngspice decks |
 | `signoff/` | sign-off configuration, the locked limits copy and `pending` |
 | `doc/` | datasheets and reports |
-| `tests/` | pytest suites, `cases/` written here, `fixtures/` taken from elsewhere |
+| `tests/` | pytest suites, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` the planted faults of the sign-off configuration |
 
 `build/` holds everything else and is not committed.
