@@ -216,6 +216,17 @@ plan['poly_contacts'].each do |pad|
   centred.call('Metal1', x, y, contact_pad_x, contact_pad_y)
 end
 
+# The plan places straps and pads by gate positions alone, so the drawn
+# poly is checked against Gat.b as a whole, space and notch.
+poly = RBA::Region.new(cell.begin_shapes_rec(layers['GatPoly'])).merged
+close = poly.space_check(gate_space)
+unless close.is_empty?
+  pair = close.each.first
+  spot = pair.bbox.center
+  fail_with(format('drawn GatPoly shapes come %.3f um apart near %.3f %.3f um, below Gat.b of %.3f um',
+                   pair.distance / 1000.0, spot.x / 1000.0, spot.y / 1000.0, gate_space / 1000.0))
+end
+
 # diffusion contacts
 plan['activ_contacts'].each do |item|
   x = nm(item['x'])

@@ -150,10 +150,14 @@ def strap_end(input_name, key, x):
 
 
 # B's last gate is at 1.56 um and C's first at 2.07 um. Each case leaves exactly
-# Gat.b between strap and gate, then 5 nm less.
+# Gat.b between the strap and the nearest poly of the other input, then 5 nm
+# less. Right of B's strap that is the 0.30 um pad of C, whose left edge is
+# at 1.92 um, so the check of the whole drawn poly refuses it.
 STRAP_ENDS = {
-    "B_right": (("B", "x1", 1.76), ("B", "x1", 1.765)),
-    "C_left": (("C", "x0", 1.87), ("C", "x0", 1.865)),
+    "B_right": (("B", "x1", 1.675), ("B", "x1", 1.68),
+                "drawn GatPoly shapes come 0.175 um apart"),
+    "C_left": (("C", "x0", 1.87), ("C", "x0", 1.865),
+               "poly strap of C comes within 0.180 um of the gate of B"),
 }
 
 
@@ -162,14 +166,13 @@ def test_strap_within_the_poly_space_of_another_gate_is_refused(kit, cell_plan, 
     rules = kit[0]
     gates = {gate["x"] for gate in cell_plan["gates"]}
     assert {1.56, 2.07} <= gates
-    inside, past = STRAP_ENDS[case]
+    inside, past, words = STRAP_ENDS[case]
+    assert rules.value("Gat.b") == 0.18
     result = draw(written(tmp_path, cell_plan, strap_end(*inside)), tmp_path / "inside.gds")
     assert result.returncode == 0, result.stderr
     result = draw(written(tmp_path, cell_plan, strap_end(*past)), tmp_path / "past.gds")
     assert result.returncode != 0
-    other = "C" if past[0] == "B" else "B"
-    assert "poly strap of %s comes within %.3f um of the gate of %s" % (
-        past[0], rules.value("Gat.b"), other) in result.stderr
+    assert words in result.stderr
     assert not (tmp_path / "past.gds").exists()
 
 

@@ -76,6 +76,31 @@ def test_rule_without_number_is_refused():
         rules.value("Gat.a")
 
 
+@pytest.mark.parametrize("name, value, words", [
+    ("Gat.b", -0.005, "not a length"),
+    ("Gat.b", float("inf"), "not a length"),
+    ("Gat.b", 0.183, "off the 0.005 um grid"),
+    ("Gat.b", 0.0, "width or space of 0"),
+    ("M1.a", 0.0, "width or space of 0"),
+])
+def test_garbled_rule_value_is_refused(name, value, words):
+    rules = tech.Rules({"grid": GRID, "rules": {name: {"value": value, "unit": "um"}}})
+    with pytest.raises(UsefulError, match=words):
+        rules.value(name)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("M1.c", 0.0),
+    ("Gat.b", 0.185),
+    ("Gat.b", 0.175),
+    ("Act.d", 0.122),
+])
+def test_rule_values_on_the_grid_are_taken(name, value):
+    unit = "um2" if name == "Act.d" else "um"
+    rules = tech.Rules({"grid": GRID, "rules": {name: {"value": value, "unit": unit}}})
+    assert rules.value(name) == value
+
+
 def test_template_load(kit_template):
     assert kit_template["rail"]["width"] == 0.44
     assert kit_template["nwell"]["y_low"] == 1.75

@@ -56,6 +56,16 @@ class Rules:
         value = entry.get("value") if isinstance(entry, dict) else None
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise UsefulError(f"rule {name} has no numeric value in the rule table")
+        if not math.isfinite(value) or value < 0:
+            raise UsefulError(f"rule {name} has the value {value} in the rule table, which is not a length")
+
+        # widths and spaces are the .a and .b rules of every layer
+        if value == 0 and name.endswith((".a", ".b")):
+            raise UsefulError(f"rule {name} is a width or space of 0 in the rule table")
+        if entry.get("unit", "um") == "um" and name != "grid":
+            steps = value / self.grid
+            if abs(steps - round(steps)) > 1e-6:
+                raise UsefulError(f"rule {name} has the value {value} um, off the {self.grid} um grid")
         return float(value)
 
     def names(self):
