@@ -30,7 +30,7 @@ The table lists the nine findings R1 to R9.
      - Bands that ignored the poly end cap, pSD.i and pSD.j put gates too near the ties and the implant edges, and a 0.25 um finger of D could not hold a contact.
      - blocks the central release
      - The bands come from the rule table and template (0.48 to 1.44 um nMOS, 2.06 to 3.30 um pMOS), a finger never goes below Cnt.a + 2 Cnt.c (0.30 um) and the schematic is written from the final sizes.
-     - ``tests/test_tech.py`` (bands), ``tests/test_sizing.py`` (finger floor), and signoff drc and lvs on us_oa211oi_1. The rule probes for Gat.c, Gat.d, pSD.i, pSD.j and Cnt.c are not built yet (``brief:rule_probes``).
+     - ``tests/test_tech.py`` (bands), ``tests/test_sizing.py`` (finger floor), and signoff drc and lvs on us_oa211oi_1. ``tests/test_rules.py`` probes Gat.c, Gat.d, pSD.i, pSD.j and Cnt.c, with every other rule of the table, at the table value, one grid step inside and one grid step outside, in one run of the kit's deck with its extra rules. The fault ``poly_space_short`` (Gat.b at 0.175 um) fails the Gat.b probe in ``signoff run``.
    * - R3
      - A break was drawn at 0.79 um, which leaves the second contact 0.11 um of Activ.
      - blocks the mission where a break is needed
@@ -231,3 +231,43 @@ Repeated inputs, reserved names, size limits, staged writes and the editable ins
      - costs a release
      - Not changed. The tests run the package through ``PYTHONPATH`` of their own tree, and a user who wants isolation passes ``PYTHON=`` of a virtual environment to ``make``.
      - Open (``brief:shared_install``).
+
+5 Findings of the rule-table tests
+---------------------------------
+
+The rule probes and the test that moves Gat.b in a copy of the table found the faults below while the proof of the gate order and the delay model was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - T1
+     - The drawing checked each poly strap against the gates of other inputs, but not the 0.30 um poly pads. In us_oa211oi_1 the pad of C lies 0.295 um from the strap of B, so a table with Gat.b between 0.30 and 0.38 um gave a cell that breaks its own table, and a strap moved to within Gat.b of that pad was drawn.
+     - costs a release
+     - ``layout/draw_cell.rb`` checks the whole drawn GatPoly, space and notch, against Gat.b and refuses the cell.
+     - ``tests/test_rule_follow.py::test_wide_gat_b_is_kept_or_refused`` and ``tests/test_drawing.py::test_strap_within_the_poly_space_of_another_gate_is_refused``.
+   * - T2
+     - A negative, zero or off-grid rule value (Gat.b at -0.005, 0 or 0.183 um) was taken, and the build exited 0.
+     - costs a release
+     - A rule value must be a finite length on the grid, and a width or space rule (``.a``, ``.b``) must be above zero.
+     - ``tests/test_tech.py::test_garbled_rule_value_is_refused`` and ``tests/test_rule_follow.py::test_garbled_gat_b_is_refused``.
+   * - T3
+     - No order of a catalogue cell has an uncontacted gap, and the nearest poly shapes of us_oa211oi_1 are 0.295 um apart, so its drawn poly is the same with Gat.b at 0.18 and 0.185 um.
+     - degrades a figure
+     - None needed in the product. The uncontacted pitch, the one drawn dimension that Gat.b sets, is shown on an order written by hand.
+     - ``tests/test_rule_follow.py::test_uncontacted_pitch_follows_gat_b_in_the_gds``.
+   * - T4
+     - The kit's ``run_drc.py`` exits 1 both when it finds violations and when it cannot read the layout, and with more than one part (``--mp``) a deck that crashes is only logged.
+     - blocks the mission for any check built on it
+     - The probe runner uses one part, accepts status 1 only with the kit's violations verdict, requires the completion line of both the main and the maximal deck, and raises on a traceback or a marker that falls in no slot.
+     - ``tests/test_rules.py`` (transcript, report and unreadable-layout cases).
+   * - T5
+     - The plan expected LU.a to need the maximal deck run on its own with ``$latchUpRules`` set. ``run_drc.py`` runs the maximal deck with its extra rules, and that deck sets ``$latchUpRules`` when it is not given.
+     - degrades a figure
+     - The one deck run of the probes covers LU.a, a probe 20.005 um from its NWell tie is flagged and one at 20.0 um is clean.
+     - ``tests/test_rules.py`` (LU.a cases). A copy of the table with LU.a one step long or short fails the LU.a probe (run by hand, not committed).
