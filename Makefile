@@ -2,16 +2,16 @@
 # Makefile  Builds, tests and signs off the us_gates library
 # ----------------------------------------------------------------------
 PYTHON  ?= python3
-CELLS   := us_oa211oi_1
+CELLS   := us_oa211oi_1 us_o22ai_1 us_a211oi_1
 CONFIG  := signoff/usefulgatesynth.toml
 RULES   := tech/sg13g2_rules.json
 TEMPLATE:= tech/sg13g2_template.json
 SOURCES := $(wildcard usefulgatesynth/*.py usefulgatesynth/templates/*.j2 layout/*.rb) cells/catalog.toml
 
-.PHONY: all install cells test signoff cases check views tech clean ordering-report
+.PHONY: all install cells test signoff cases check views tech clean ordering-report qa
 .DELETE_ON_ERROR:
 
-all: install cells
+all: install cells qa
 
 install: build/.installed
 
@@ -46,6 +46,21 @@ views: cells
 	  cp build/lef/$$cell.lef lef/; \
 	  cp build/verilog/$$cell.v verilog/; \
 	  cp build/doc/cells/$$cell.md doc/cells/; \
+	done
+
+# ======================================================================
+# Pin access and diffusion-break QA
+# ======================================================================
+
+TRACKS := $(or $(FLOW_HOME),/opt/orfs/flow)/platforms/ihp-sg13g2/make_tracks.tcl
+
+# The build writes build/qa/CELL.json for the datasheet without stopping on a
+# failing pin, so the deck runs again here and its exit status gates make.
+qa: cells
+	for cell in $(CELLS); do \
+	  klayout -b -r layout/qa.rb -rd gds=build/gds/$$cell.gds -rd plan=build/plan/$$cell.json \
+	    -rd rules=$(RULES) -rd template=$(TEMPLATE) -rd tracks=$(TRACKS) \
+	    -rd out=build/qa/$$cell.json || exit 1; \
 	done
 
 # ======================================================================

@@ -55,7 +55,7 @@ The table lists the nine findings R1 to R9.
      - A pin-access check on x offsets alone ignores the eight Metal1 track phases of a 3.78 um row.
      - blocks the mission
      - The QA deck sweeps 7 x offsets, 8 row phases and both flips.
-     - Not built yet (``brief:qa_deck``). Every pin bar of us_oa211oi_1 is V1.a + 2 V1.c1 (0.29 um) high and leaves a window for via centres at least one Metal2 pitch long (``tests/test_plan.py``), which is section 3, finding 1.
+     - ``layout/qa.rb`` reads the platform's ``make_tracks.tcl`` and sweeps 224 phases (7 x offsets, 8 row phases, four orientations), and ``make`` fails on a pin without a Metal2 access point in some phase. ``tests/test_qa.py`` checks it against a pin counted by hand, a pin one grid step too narrow, a garbled track file and a GDS without pins. Every pin of us_oa211oi_1, us_o22ai_1 and us_a211oi_1 has at least one Metal2 access point in every phase. The Metal1 share is 0.25 on every pin against the goal of 0.5 (``brief:metal1_access``).
    * - R8
      - One failed measure held back the Liberty of every cell and the block.
      - costs a release
@@ -271,3 +271,43 @@ The rule probes and the test that moves Gat.b in a copy of the table found the f
      - degrades a figure
      - The one deck run of the probes covers LU.a, a probe 20.005 um from its NWell tie is flagged and one at 20.0 um is clean.
      - ``tests/test_rules.py`` (LU.a cases). A copy of the table with LU.a one step long or short fails the LU.a probe (run by hand, not committed).
+
+6 Findings of the single-row central cells
+------------------------------------------
+
+Building us_o22ai_1 and us_a211oi_1, the QA deck and the removal of typed kit values found the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - Q1
+     - The pad track was rounded down from the middle of the gap between the bands, so its check against the pMOS band could never fire alone, and deleting it left every test passing.
+     - degrades a figure
+     - The pad track takes the grid point nearest the middle that clears both bands by Cnt.a / 2 + Cnt.e, and one refusal names the gap it needs.
+     - ``tests/test_plan.py::test_pad_track_clears_both_bands_exactly_at_the_limit`` (well edge at the template value and one grid step either way) and ``test_pad_track_one_grid_step_short_is_refused``.
+   * - Q2
+     - The gap between the bands is NW.c + NW.d whatever the template says, so no template change alone can squeeze the pad track.
+     - degrades a figure
+     - None in the product. The tests raise Cnt.e until the pad reach is half the gap and then move the template's well edge, or take NW.c or NW.d one grid step short.
+     - The two tests of Q1.
+   * - Q3
+     - In x_carry_1 the Metal2 join of A runs along the pin track over the pin bar of B, and the QA deck finds no Metal2 access point for B in any of the 224 phases.
+     - costs a release
+     - Open. The join must leave a Via1 landing clear of other pins, or B's pin must reach past the wire.
+     - ``tests/test_qa.py::test_carry_pin_has_metal2_access_in_every_phase[B]``, a listed miss (``brief:metal2_join_access``).
+   * - Q4
+     - A pin bar of 0.29 um takes a full Metal1 track crossing in 4 of the 16 row phases and flips, a share of 0.25 against the goal of 0.5. A bar of 0.34 um reaches 0.5 in a hand test.
+     - degrades a figure
+     - Open (``brief:metal1_access``).
+     - The Metal1 share in ``build/qa/CELL.json`` and the datasheets.
+   * - Q5
+     - The double-height sizing still used the tall pMOS band of the first plan.
+     - costs a release
+     - Each network of a double-height cell is sized in two halves with the ordinary bands, and a network whose half width falls under F x 0.30 um is drawn once. us_nand4_4 holds both networks twice, us_nand6_1 its pMOS once and us_nor4_4 its nMOS once.
+     - ``tests/test_sizing.py`` (double-height cases) and ``tests/test_ordering.py``. These cells are not drawn yet (``brief:double_height_pmos``).

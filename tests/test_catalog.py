@@ -27,7 +27,9 @@ def test_catalogue_loads():
         late="",
         nearest="sg13g2_a21oi_1",
         release="central",
+        composed=(("sg13g2_or2_1", "sg13g2_a21oi_1"), ("sg13g2_o21ai_1", "sg13g2_nor2b_1")),
     )
+    assert [entry.composed for entry in entries if entry.release == "next"] == [()] * 6
     assert [entry.name for entry in entries if entry.rows == 2] == [
         "us_nand4_4", "us_nor4_4", "us_a222oi_2", "us_nand6_1"]
     assert {entry.release for entry in entries} == {"central", "next"}

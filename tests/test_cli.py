@@ -23,6 +23,7 @@ ROOT = Path(__file__).parent.parent
 REFUSALS = tomllib.loads((ROOT / "tests" / "cases" / "cli_refusals.toml").read_text())["case"]
 REQUESTS = tomllib.loads((ROOT / "tests" / "cases" / "cli_requests.toml").read_text())["case"]
 LIMITS = tomllib.loads((ROOT / "tests" / "cases" / "cli_limits.toml").read_text())["case"]
+KIT = tomllib.loads((ROOT / "tests" / "cases" / "sizing_kit.toml").read_text())
 WORKED = "!(D | A & (B | C))"
 VIEWS = {
     "order": "order/us_oa211oi_1.json",
@@ -30,6 +31,7 @@ VIEWS = {
     "plan": "plan/us_oa211oi_1.json",
     "gds": "gds/us_oa211oi_1.gds",
     "lef": "lef/us_oa211oi_1.lef",
+    "qa": "qa/us_oa211oi_1.json",
     "verilog": "verilog/us_oa211oi_1.v",
 }
 
@@ -125,7 +127,7 @@ def test_cell_writes_every_view_and_a_summary(tmp_path):
     assert set(VIEWS.values()) <= set(listed)
     for view in VIEWS.values():
         assert (out / view).stat().st_size > 0, view
-    assert sorted(path.name for path in out.iterdir()) == ["cdl", "doc", "gds", "lef", "order", "plan", "verilog"]
+    assert sorted(path.name for path in out.iterdir()) == ["cdl", "doc", "gds", "lef", "order", "plan", "qa", "verilog"]
 
     order = json.loads((out / VIEWS["order"]).read_text())
     cell_plan = json.loads((out / VIEWS["plan"]).read_text())
@@ -164,6 +166,28 @@ def test_missing_klayout_is_a_clear_refusal(tmp_path):
     assert result.returncode == 2
     assert "klayout is not on PATH" in result.stderr
     assert not (tmp_path / "out" / "gds").exists()
+
+
+def test_missing_track_file_is_a_clear_refusal(tmp_path):
+    environment = dict(os.environ, FLOW_HOME=str(tmp_path / "noflow"), PYTHONPATH=str(ROOT))
+    result = subprocess.run(
+        [sys.executable, "-m", "usefulgatesynth", "build", "us_oa211oi_1", "--out", str(tmp_path / "out")],
+        cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "make_tracks.tcl does not exist; set FLOW_HOME" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not (tmp_path / "out" / "gds").exists()
+
+
+def test_failing_pin_is_built_and_reported(tmp_path):
+    result = run(tmp_path, "build", "x_carry_1", "--catalog", str(ROOT / "tests" / "cases" / "repeated_inputs.toml"),
+                 "--out", str(tmp_path / "out"))
+    assert result.returncode == 0, result.stderr
+    assert "qa: x_carry_1: pin B has no Metal2 access point" in result.stderr
+    report = json.loads((tmp_path / "out" / "qa" / "x_carry_1.json").read_text())
+    assert report["pass"] is False
+    sheet = (tmp_path / "out" / "doc" / "cells" / "x_carry_1.md").read_text()
+    assert "The QA deck fails the cell: pin B has no Metal2 access point" in sheet
 
 
 def test_missing_kit_lef_is_refused(tmp_path):
@@ -274,7 +298,44 @@ def test_order_cell_refuses_before_sizing(monkeypatch):
     entry = cli.catalog.Entry("us_big_1", "!(A & B | C & D | E & F | A & B)", ("A", "B", "C", "D", "E", "F"),
                               1, 1, "", "", "")
     with pytest.raises(ordering.OrderError, match="8 input occurrences"):
-        ordering.order_cell(entry)
+        ordering.order_cell(entry, **KIT)
+
+
+def test_order_entry_passes_the_rule_table_and_template(monkeypatch):
+    # every value moved off the kit's, so a constant in the product shows
+    passed = {}
+    monkeypatch.setattr(ordering, "order_cell", lambda entry, **values: passed.update(values))
+    rules, template, bands = cli.technology()
+    table = {"grid": 0.001, "rules": json.loads(json.dumps(rules.entries))}
+    for name, value in (("Gat.a", 0.133), ("Cnt.a", 0.161), ("Cnt.c", 0.072)):
+        table["rules"][name]["value"] = value
+    changed = json.loads(json.dumps(template))
+    changed["inv_1"].update(wn=0.745, wp=1.125)
+    entry = cli.catalog.find(cli.catalog.load(cli.CATALOG), "us_oa211oi_1")
+    cli.order_entry(entry, cli.tech.Rules(table), changed, bands)
+    assert passed["bands"] is bands
+    assert passed["inv"] == {"n": 0.745, "p": 1.125}
+    assert (passed["length"], passed["grid"]) == (0.133, 0.001)
+    assert round(passed["floor"] * 1000) == 161 + 2 * 72
+
+
+@pytest.mark.parametrize("key", ["wn", "wp"])
+def test_template_without_an_inverter_width_is_refused(key):
+    rules, template, bands = cli.technology()
+    changed = json.loads(json.dumps(template))
+    del changed["inv_1"][key]
+    with pytest.raises(UsefulError, match="cell template has no inv_1.%s" % key):
+        cli.sizing_values(rules, changed, bands)
+    del changed["inv_1"]
+    with pytest.raises(UsefulError, match="cell template has no inv_1"):
+        cli.sizing_values(rules, changed, bands)
+
+
+def test_rule_table_without_gat_a_is_refused():
+    rules, template, bands = cli.technology()
+    table = {"grid": rules.grid, "rules": {name: entry for name, entry in rules.entries.items() if name != "Gat.a"}}
+    with pytest.raises(UsefulError, match="rule Gat.a is not in the rule table"):
+        cli.sizing_values(cli.tech.Rules(table), template, bands)
 
 
 def test_double_height_is_refused_before_the_search(tmp_path, monkeypatch, capsys):

@@ -35,6 +35,7 @@ ROOT = Path(__file__).parent.parent
 BREAKS = tomllib.loads((ROOT / "tests" / "cases" / "ordering_breaks.toml").read_text())
 BEST = tomllib.loads((ROOT / "tests" / "cases" / "ordering_catalogue.toml").read_text())
 SEARCH = tomllib.loads((ROOT / "tests" / "cases" / "ordering_exhaustive.toml").read_text())
+KIT = tomllib.loads((ROOT / "tests" / "cases" / "sizing_kit.toml").read_text())
 WORKED = "!(D | A & (B | C))"
 JSON_KEYS = {
     "cell", "expression", "drive", "rows", "inputs", "output", "columns", "leaves",
@@ -204,7 +205,7 @@ def test_orientation_agrees_with_breaks():
 
 def chosen(expression, drive=1, rows=1, late=""):
     networks = build(parse(expression), late)
-    return choose(networks, size(networks, drive, rows), late)
+    return choose(networks, size(networks, drive, rows, **KIT), late)
 
 
 def test_chooser_finds_no_break_for_oa211oi_1():
@@ -227,13 +228,13 @@ def test_chooser_reads_both_networks():
 @pytest.mark.parametrize("expression", [WORKED, "!((A1 | A2) & (B1 | B2))", "!(A1 & A2 | B1 | C1)"])
 def test_chooser_reaches_brute_force_optimum(expression):
     networks = build(parse(expression))
-    sizing = size(networks, 1)
+    sizing = size(networks, 1, **KIT)
     assert choose(networks, sizing)[0].total_breaks == brute_force(networks, sizing)
 
 
 def test_o221ai_1_needs_c1_away_from_the_output():
     networks = build(parse("!((A1 | A2) & (B1 | B2) & C1)"))
-    sizing = size(networks, 1)
+    sizing = size(networks, 1, **KIT)
     assert brute_force(networks, sizing, keep=lambda orders: orders["n"][0] == 2) == 1
     best = choose(networks, sizing)[0]
     assert best.total_breaks == 0
@@ -275,7 +276,7 @@ def test_late_input_stays_at_the_output():
 
 def test_late_input_of_the_networks_is_kept_by_default():
     networks = build(parse("!(A & B & C)"), "A")
-    orders = choose(networks, size(networks, 1))
+    orders = choose(networks, size(networks, 1, **KIT))
     assert orders
     for order in orders:
         assert order.networks.late == "A"
@@ -309,21 +310,22 @@ def test_longest_run_between_breaks(cut_n, cut_p, expected):
 
 def test_chooser_refuses_foreign_sizing():
     networks = build(parse(WORKED))
-    other = size(build(parse("!(A & B)")), 1)
+    other = size(build(parse("!(A & B)")), 1, **KIT)
     with pytest.raises(OrderError, match="does not belong"):
         choose(networks, other)
 
 
 CHOICES = """
-import json, sys
+import json, sys, tomllib
 from usefulgatesynth.expr import parse
 from usefulgatesynth.networks import build
 from usefulgatesynth.ordering import choose
 from usefulgatesynth.sizing import size
+kit = tomllib.loads(open(sys.argv[1]).read())
 result = {}
-for expression in sys.argv[1:]:
+for expression in sys.argv[2:]:
     networks = build(parse(expression))
-    orders = choose(networks, size(networks, 1))
+    orders = choose(networks, size(networks, 1, **kit))
     result[expression] = [order.to_json(alternatives=False) for order in orders]
 print(json.dumps(result, sort_keys=True))
 """
@@ -331,7 +333,8 @@ print(json.dumps(result, sort_keys=True))
 
 def choices_with_hash_seed(seed, expressions):
     environment = dict(os.environ, PYTHONHASHSEED=str(seed), PYTHONPATH=str(ROOT))
-    result = subprocess.run([sys.executable, "-c", CHOICES, *expressions],
+    kit = ROOT / "tests" / "cases" / "sizing_kit.toml"
+    result = subprocess.run([sys.executable, "-c", CHOICES, str(kit), *expressions],
                             capture_output=True, text=True, env=environment)
     assert result.returncode == 0, result.stderr
     return json.loads(result.stdout)
@@ -352,7 +355,7 @@ def test_chooser_is_deterministic():
 
 def test_order_json_form():
     entry = next(entry for entry in load(ROOT / "cells" / "catalog.toml") if entry.name == "us_oa211oi_1")
-    orders = order_cell(entry)
+    orders = order_cell(entry, **KIT)
     data = orders[0].to_json()
     assert set(data) == JSON_KEYS
     assert (data["cell"], data["expression"], data["drive"], data["rows"]) == ("us_oa211oi_1", WORKED, 1, 1)
@@ -419,16 +422,25 @@ def test_sized_networks_carry_the_order_widths():
         assert found == expected[side]
 
 
-def test_double_height_lists_nmos_twice():
-    entry = next(entry for entry in load(ROOT / "cells" / "catalog.toml") if entry.name == "us_nand4_4")
-    order = order_cell(entry)[0]
+@pytest.mark.parametrize("name, nmos, pmos", [
+    ("us_nand4_4", 8, 8),
+    ("us_nor4_4", 4, 8),
+    ("us_nand6_1", 12, 6),
+])
+def test_double_height_lists_a_network_twice_where_both_halves_hold_it(name, nmos, pmos):
+    entry = next(entry for entry in load(ROOT / "cells" / "catalog.toml") if entry.name == name)
+    order = order_cell(entry, **KIT)[0]
     assert order.notes and "double height" in order.notes[0]
     devices = order.devices()
-    nmos = [device for device in devices if device["type"] == "nmos"]
-    assert len(nmos) == 8 and len([d for d in devices if d["type"] == "pmos"]) == 4
-    first = {device["drain"] for device in nmos[:4]} | {device["source"] for device in nmos[:4]}
-    second = {device["drain"] for device in nmos[4:]} | {device["source"] for device in nmos[4:]}
-    assert first & second == {"Y", "VSS"}
+    count = {"n": nmos, "p": pmos}
+    for side, model, rail in (("n", "nmos", "VSS"), ("p", "pmos", "VDD")):
+        listed = [device for device in devices if device["type"] == model]
+        assert len(listed) == count[side] == len(order.sequence) * order.sizing.copies[side]
+        if order.sizing.copies[side] == 2:
+            half = len(listed) // 2
+            first = {device[end] for device in listed[:half] for end in ("drain", "source")}
+            second = {device[end] for device in listed[half:] for end in ("drain", "source")}
+            assert first & second == {"Y", rail}
 
 
 # ----------------------------------------------------------------------
@@ -440,7 +452,7 @@ def test_whole_catalogue_orders():
     print(f"{'cell':14} {'rows':>4} {'columns':>7} {'breaks':>8} {'cap um':>7} {'choices':>7} {'time s':>7}  fingers")
     for entry in load(ROOT / "cells" / "catalog.toml"):
         start = time.perf_counter()
-        orders = order_cell(entry)
+        orders = order_cell(entry, **KIT)
         elapsed = time.perf_counter() - start
         best = orders[0]
         fingers = " ".join(f"{leaf}:{count}" for leaf, count in best.sequence)
@@ -509,7 +521,7 @@ def sequences_by_enumeration(networks, sizing):
 def test_exhaustive_count_against_hand_enumeration(name):
     case = SEARCH[name]
     networks = build(parse(case["expression"]), case.get("late", ""))
-    sizing = size(networks, 1)
+    sizing = size(networks, 1, **KIT)
     assert {leaf: sizing.leaves[leaf].fingers for leaf in networks.leaves} == case["fingers"]
     result = exhaustive(networks, sizing)
     assert result.sequences == case["sequences"]
@@ -530,7 +542,7 @@ def test_exhaustive_count_against_hand_enumeration(name):
 ])
 def test_exhaustive_agrees_with_enumeration(expression):
     networks = build(parse(expression))
-    sizing = size(networks, 1)
+    sizing = size(networks, 1, **KIT)
     listed = sequences_by_enumeration(networks, sizing)
     result = exhaustive(networks, sizing)
     least = min(n + p for n, p, _ in listed)
@@ -551,16 +563,16 @@ def test_exhaustive_agrees_with_enumeration(expression):
 def test_exhaustive_takes_the_least_whichever_order_comes_first(expression):
     # the series order with C1 at the output breaks once; the one with C1 inside does not
     networks = build(parse(expression))
-    result = exhaustive(networks, size(networks, 1))
+    result = exhaustive(networks, size(networks, 1, **KIT))
     assert result.total_breaks == 0
     assert result.series["n"][0]["order"][1] == "C1"
     forced = build(parse(expression), "C1")
-    assert exhaustive(forced, size(forced, 1)).total_breaks == 1
+    assert exhaustive(forced, size(forced, 1, **KIT)).total_breaks == 1
 
 
 def test_exhaustive_refuses_foreign_sizing():
     networks = build(parse(WORKED))
-    other = size(build(parse("!(A & B)")), 1)
+    other = size(build(parse("!(A & B)")), 1, **KIT)
     with pytest.raises(OrderError, match="does not belong"):
         exhaustive(networks, other)
 
@@ -569,7 +581,7 @@ def test_exhaustive_refuses_foreign_sizing():
 def catalogue_choices():
     result = {}
     for entry in load(ROOT / "cells" / "catalog.toml"):
-        chosen = order_cell(entry)[0]
+        chosen = order_cell(entry, **KIT)[0]
         result[entry.name] = (chosen, exhaustive(chosen.networks, chosen.sizing))
     return result
 

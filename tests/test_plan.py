@@ -204,6 +204,47 @@ def test_band_just_past_a_limit_is_refused(rules, template, dims, bands, index):
         plan.Dimensions(rules, template, past).tracks()
 
 
+def with_rules(rules, **values):
+    table = {"grid": rules.grid, "rules": copy.deepcopy(rules.entries)}
+    for name, value in values.items():
+        table["rules"][name.replace("_", ".")]["value"] = value
+    return tech.Rules(table)
+
+
+def with_well_edge(template, step):
+    changed = copy.deepcopy(template)
+    changed["nwell"]["y_low"] = (nm(template["nwell"]["y_low"]) + step) / 1000
+    return changed
+
+
+@pytest.mark.parametrize("step", [0, -5, 5], ids=["kit", "well_one_step_low", "well_one_step_high"])
+def test_pad_track_clears_both_bands_exactly_at_the_limit(rules, template, step):
+    # Cnt.e is raised until the pad reach is half the gap NW.d + NW.c between the bands
+    gap = rule_nm(rules, "NW.d") + rule_nm(rules, "NW.c")
+    cnt_e = gap // 2 - rule_nm(rules, "Cnt.a") // 2
+    tight = with_rules(rules, Cnt_e=cnt_e / 1000)
+    pad_reach = rule_nm(tight, "Cnt.a") // 2 + rule_nm(tight, "Cnt.e")
+    assert 2 * pad_reach == gap
+
+    moved = with_well_edge(template, step)
+    bands = tech.bands(tight, moved)
+    high_n, low_p = nm(bands["n"][1]), nm(bands["p"][0])
+    assert high_n == nm(template["nwell"]["y_low"]) + step - rule_nm(rules, "NW.d")
+    pin = dict(plan.Dimensions(tight, moved, bands).tracks())["pin"]
+    assert (pin - high_n, low_p - pin) == (pad_reach, pad_reach)
+
+
+@pytest.mark.parametrize("rule", ["NW.c", "NW.d"], ids=["pmos_band_one_step_low", "nmos_band_one_step_high"])
+def test_pad_track_one_grid_step_short_is_refused(rules, template, rule):
+    gap = rule_nm(rules, "NW.d") + rule_nm(rules, "NW.c")
+    cnt_e = gap // 2 - rule_nm(rules, "Cnt.a") // 2
+    shorter = with_rules(rules, Cnt_e=cnt_e / 1000, **{rule.replace(".", "_"): (rule_nm(rules, rule) - round(rules.grid * 1000)) / 1000})
+    bands = tech.bands(shorter, template)
+    assert nm(bands["p"][0]) - nm(bands["n"][1]) == gap - round(rules.grid * 1000)
+    with pytest.raises(UsefulError, match="poly contact track"):
+        plan.Dimensions(shorter, template, bands).tracks()
+
+
 def test_template_just_past_a_limit_is_refused(rules, template, dims, bands):
     limits = row_limits(rules, dims)
 

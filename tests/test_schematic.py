@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------
 # test_schematic.py  CDL written from the chosen order
 # ----------------------------------------------------------------------
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -12,10 +13,11 @@ from usefulgatesynth.schematic import SchematicError, read_cdl, render_cdl, spic
 
 ROOT = Path(__file__).parent.parent
 ENTRIES = load(ROOT / "cells" / "catalog.toml")
+KIT = tomllib.loads((ROOT / "tests" / "cases" / "sizing_kit.toml").read_text())
 
 
 def written(tmp_path, name):
-    order = order_cell(find(ENTRIES, name))[0]
+    order = order_cell(find(ENTRIES, name), **KIT)[0]
     path = write_cdl(order, tmp_path / f"{name}.cdl")
     return order, path
 
@@ -60,11 +62,23 @@ def test_device_line_format(tmp_path):
     assert any(" w=1.485u " in line for line in lines)
 
 
-def test_double_height_schematic_lists_nmos_twice(tmp_path):
-    order, path = written(tmp_path, "us_nand4_4")
+@pytest.mark.parametrize("name, nmos, pmos", [
+    ("us_nand4_4", 8, 8),
+    ("us_nor4_4", 4, 8),
+    ("us_nand6_1", 12, 6),
+])
+def test_double_height_schematic_lists_both_copies(tmp_path, name, nmos, pmos):
+    order, path = written(tmp_path, name)
     devices = read_cdl(path)["devices"]
-    assert sum(1 for device in devices if device["model"] == "sg13_lv_nmos") == 8
-    assert sum(1 for device in devices if device["model"] == "sg13_lv_pmos") == 4
+    assert sum(1 for device in devices if device["model"] == "sg13_lv_nmos") == nmos
+    assert sum(1 for device in devices if device["model"] == "sg13_lv_pmos") == pmos
+    assert len({device["name"] for device in devices}) == nmos + pmos
+
+
+def test_schematic_gate_length_follows_the_sizing(tmp_path):
+    order = order_cell(find(ENTRIES, "us_oa211oi_1"), **dict(KIT, length=0.135))[0]
+    lines = [line for line in render_cdl(order).splitlines() if line.startswith("M")]
+    assert lines and all(line.split()[8] == "l=135.00n" for line in lines)
 
 
 @pytest.mark.parametrize("micrometres, text", [
@@ -76,7 +90,7 @@ def test_spice_length(micrometres, text):
 
 
 def test_order_without_cell_name_fails(tmp_path):
-    order = order_cell(find(ENTRIES, "us_oa211oi_1"))[0]
+    order = order_cell(find(ENTRIES, "us_oa211oi_1"), **KIT)[0]
     order.cell = ""
     with pytest.raises(SchematicError, match="no cell name"):
         render_cdl(order)

@@ -1,23 +1,77 @@
 # ----------------------------------------------------------------------
 # test_sizing.py  Worst-path widths, fingers and the floor
 # ----------------------------------------------------------------------
+import copy
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from usefulgatesynth import catalog, cli, tech
 from usefulgatesynth.errors import UsefulError
 from usefulgatesynth.expr import parse
 from usefulgatesynth.networks import build, dual
+from usefulgatesynth.ordering import order_cell
 from usefulgatesynth.sizing import SizingError, annotate, longest_paths, size
 
-CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
+CASES = ROOT / "tests" / "cases"
 CASE = tomllib.loads((CASES / "sizing_oa211oi_1.toml").read_text())
 WORST = tomllib.loads((CASES / "sizing_worst_paths.toml").read_text())["case"]
+KIT = tomllib.loads((CASES / "sizing_kit.toml").read_text())
 
 
 def sized(expression, drive=1, rows=1, **options):
-    return size(build(parse(expression)), drive, rows, **options)
+    values = dict(KIT, **options)
+    return size(build(parse(expression)), drive, rows, **values)
+
+
+# ----------------------------------------------------------------------
+# Kit values
+# ----------------------------------------------------------------------
+
+def in_nanometres(values):
+    return {
+        "inv": {side: round(values["inv"][side] * 1000) for side in ("n", "p")},
+        "bands": {side: [round(edge * 1000) for edge in values["bands"][side]] for side in ("n", "p")},
+        "floor": round(values["floor"] * 1000),
+        "grid": round(values["grid"] * 1000),
+        "length": round(values["length"] * 1000),
+    }
+
+
+def test_kit_case_matches_what_the_product_derives():
+    rules, template, bands = cli.technology()
+    derived = cli.sizing_values(rules, template, bands)
+    assert sorted(derived) == sorted(KIT)
+    assert in_nanometres(derived) == in_nanometres(KIT)
+
+
+def test_gate_length_is_gat_a():
+    rules, template, bands = cli.technology()
+    sizing = size(build(parse(CASE["expression"])), 1, **cli.sizing_values(rules, template, bands))
+    assert sizing.length == round(rules.value("Gat.a") * 1000) == 130
+
+
+def test_devices_take_the_gate_length_of_the_sizing():
+    entry = catalog.find(catalog.load(ROOT / "cells" / "catalog.toml"), "us_oa211oi_1")
+    devices = order_cell(entry, **dict(KIT, length=0.135))[0].devices()
+    assert devices and {device["l"] for device in devices} == {0.135}
+
+
+def test_gate_length_one_nanometre_off_the_grid_fails():
+    assert sized(CASE["expression"], length=0.135).length == 135
+    with pytest.raises(SizingError, match=r"gate length 0\.131 um is off the 0\.005 um grid"):
+        sized(CASE["expression"], length=0.131)
+    with pytest.raises(SizingError, match=r"gate length 0\.134 um is off the 0\.005 um grid"):
+        sized(CASE["expression"], length=0.134)
+
+
+def test_missing_kit_value_fails():
+    values = dict(KIT)
+    del values["length"]
+    with pytest.raises(TypeError, match="length"):
+        size(build(parse(CASE["expression"])), 1, **values)
 
 
 # ----------------------------------------------------------------------
@@ -114,6 +168,43 @@ def test_band_off_the_grid_adds_a_finger_after_rounding():
     assert sizing.at("A").finger["n"] == 645
 
 
+def template_with_band_height(rules, template, side, height):
+    """A copy of the template whose side band is height nm tall, the other edge kept."""
+    changed = copy.deepcopy(template)
+    low, high = (round(edge * 1000) for edge in tech.bands(rules, template)[side])
+    shrink = high - low - height
+    if side == "p":
+        # the pMOS band ends pSD.i below the top of the pMOS pSD
+        changed["psd"]["pmos"]["y_high"] = (round(template["psd"]["pmos"]["y_high"] * 1000) - shrink) / 1000
+    else:
+        # the nMOS band starts pSD.j above the top of the tie pSD
+        changed["psd"]["tie"]["y_high"] = (round(template["psd"]["tie"]["y_high"] * 1000) + shrink) / 1000
+    low, high = (round(edge * 1000) for edge in tech.bands(rules, changed)[side])
+    assert high - low == height
+    return changed
+
+
+@pytest.mark.parametrize("side, edge, at_edge, shorter", [
+    # pMOS: 3360 = 3 x 1120 for D, B and C and 2240 = 2 x 1120 for A
+    ("p", 1120, {"D": 3, "A": 2, "B": 3, "C": 3}, {"D": 4, "A": 3, "B": 4, "C": 4}),
+    # nMOS: 1480 = 2 x 740 for A; D, B and C keep the 3 fingers of their pMOS
+    ("n", 740, {"D": 3, "A": 2, "B": 3, "C": 3}, {"D": 3, "A": 3, "B": 3, "C": 3}),
+])
+def test_oa211oi_1_fingers_change_one_grid_step_under_the_band_edge(side, edge, at_edge, shorter):
+    rules, template, _ = cli.technology()
+    entry = catalog.find(catalog.load(ROOT / "cells" / "catalog.toml"), "us_oa211oi_1")
+    networks = build(parse(entry.expression))
+    shorter_edge = edge - round(rules.grid * 1000)
+    found = {}
+    for height in (edge, shorter_edge):
+        changed = template_with_band_height(rules, template, side, height)
+        values = cli.sizing_values(rules, changed, tech.bands(rules, changed))
+        sizing = size(networks, entry.drive, entry.rows, **values)
+        assert sizing.height[side] == height
+        found[height] = {leaf: sizing.leaves[leaf].fingers for leaf in sizing.leaves}
+    assert found == {edge: at_edge, shorter_edge: shorter}
+
+
 # ----------------------------------------------------------------------
 # Grid and floor
 # ----------------------------------------------------------------------
@@ -166,19 +257,57 @@ def test_floor_is_an_argument():
 # Double height
 # ----------------------------------------------------------------------
 
-def test_double_height_sizes_each_nmos_copy_at_half_width():
+def test_double_height_sizes_both_networks_of_nand4_4_at_half_width():
+    # 4 x 4 x 740 = 11840, 5920 a half, 7 fingers of 850 nm in the 960 nm band;
+    # 4 x 1120 = 4480, 2240 a half, 7 fingers of 320 nm, above 7 x 300 = 2100
     sizing = sized("!(A & B & C & D)", drive=4, rows=2)
-    assert sizing.double_height and sizing.copies == {"n": 2, "p": 1}
+    assert sizing.double_height and sizing.copies == {"n": 2, "p": 2}
+    assert sizing.height == {"n": 960, "p": 1240}
     leaf = sizing.leaves["A"]
-    assert leaf.target == {"n": 5920, "p": 4480}
+    assert leaf.target == {"n": 5920, "p": 2240}
     assert leaf.need == {"n": 7, "p": 2}
-    assert sizing.at("A").finger == {"n": 850, "p": 640}
+    assert sizing.at("A").finger == {"n": 850, "p": 320}
 
 
-def test_double_height_pmos_band_is_an_argument():
-    sizing = sized("!(A | B | C | D)", drive=4, rows=2, double_p_band=(2.06, 4.54))
-    assert sizing.height["p"] == 2480
-    assert sizing.leaves["A"].need["p"] == 8
+# A network goes into one half when the half width of any of its devices
+# lies under F x floor, F being that device's least finger count with both
+# networks halved. A half width equal to F x floor keeps both halves.
+@pytest.mark.parametrize("name, copies", [
+    # nMOS 6 x 740 = 4440, half 2220, F = 3; pMOS half 560 < 3 x 300 = 900
+    ("us_nand6_1", {"n": 2, "p": 1}),
+    # pMOS 4 x 4 x 1120 = 17920, half 8960, F = 8; nMOS half 1480 < 8 x 300 = 2400
+    ("us_nor4_4", {"n": 1, "p": 2}),
+    ("us_nand4_4", {"n": 2, "p": 2}),
+])
+def test_double_height_copies_of_the_catalogue_cells(name, copies):
+    entry = catalog.find(catalog.load(ROOT / "cells" / "catalog.toml"), name)
+    assert entry.rows == 2
+    sizing = size(build(parse(entry.expression)), entry.drive, entry.rows, **KIT)
+    assert sizing.copies == copies
+
+
+@pytest.mark.parametrize("expression, inv, copies", [
+    # !(A & B): nMOS half 1920, F = 2; pMOS half against 2 x 300 = 600
+    ("!(A & B)", {"n": 1.92, "p": 1.20}, {"n": 2, "p": 2}),
+    ("!(A & B)", {"n": 1.92, "p": 1.19}, {"n": 2, "p": 1}),
+    # !(A | B): pMOS half 2480, F = 2; nMOS half against 600
+    ("!(A | B)", {"n": 1.20, "p": 2.48}, {"n": 2, "p": 2}),
+    ("!(A | B)", {"n": 1.19, "p": 2.48}, {"n": 1, "p": 2}),
+])
+def test_double_height_half_width_at_and_under_the_floor(expression, inv, copies):
+    assert sized(expression, rows=2, inv=inv).copies == copies
+
+
+def test_double_height_takes_one_device_under_the_floor_for_the_network():
+    # nMOS halves: D 370 under 2 x 300 (F 2 from its pMOS half 1680), A, B and C 740
+    sizing = sized(CASE["expression"], rows=2)
+    assert sizing.copies == {"n": 1, "p": 2}
+    assert {leaf: sizing.leaves[leaf].target["n"] for leaf in sizing.leaves} == {
+        "D": 740, "A": 1480, "B": 1480, "C": 1480}
+
+
+def test_single_row_draws_each_network_once():
+    assert sized("!(A & B & C & D)", drive=4).copies == {"n": 1, "p": 1}
 
 
 # ----------------------------------------------------------------------
@@ -187,7 +316,7 @@ def test_double_height_pmos_band_is_an_argument():
 
 def test_annotate_writes_widths_and_fingers():
     networks = build(parse(CASE["expression"]))
-    sizing = size(networks, 1)
+    sizing = size(networks, 1, **KIT)
     annotate(networks, sizing, {"A": 3})
     pdn_a = networks.pdn.get_edge_data("Y", "n1", key="A")
     pun_d = networks.pun.get_edge_data("Y", "p1", key="D")
@@ -214,6 +343,11 @@ def test_annotate_writes_widths_and_fingers():
     ({"bands": {"n": 0.96, "p": (2.06, 3.30)}}, "must be a pair"),
     ({"floor": 1.0}, "wider than the nMOS band"),
     ({"grid": 0}, "positive length"),
+    ({"length": 0}, "gate length must be a positive length"),
+    ({"length": "short"}, "gate length must be a positive length"),
+    ({"length": None}, "gate length must be a positive length"),
+    ({"inv": None}, "no nMOS width"),
+    ({"bands": None}, "no nMOS band"),
 ])
 def test_garbled_arguments_fail(options, words):
     arguments = {"drive": 1, "rows": 1}

@@ -14,6 +14,7 @@ from usefulgatesynth.ordering import check_size
 from usefulgatesynth.sizing import DRIVE_LIMIT
 
 KEYS = ("name", "expression", "inputs", "drive", "rows", "late", "nearest", "release")
+OPTIONAL = ("composed",)
 
 
 class CatalogError(UsefulError):
@@ -30,6 +31,8 @@ class Entry:
     late: str
     nearest: str
     release: str
+    # kit cells that compose the same function, one tuple a composition
+    composed: tuple[tuple[str, ...], ...] = ()
 
     def same_cell(self, other: Entry) -> bool:
         """Same function, port order, drive, rows and late input; white space ignored."""
@@ -58,7 +61,7 @@ def _entry(index: int, table, kit) -> Entry:
         raise CatalogError(f"cell number {index + 1}: expected a [[cell]] table, got {table!r}")
     cell = table.get("name") if isinstance(table.get("name"), str) else f"number {index + 1}"
 
-    unknown = sorted(set(table) - set(KEYS))
+    unknown = sorted(set(table) - set(KEYS) - set(OPTIONAL))
     if unknown:
         raise CatalogError(f"cell {cell}: unknown key '{unknown[0]}'")
     missing = [key for key in KEYS if key not in table]
@@ -113,7 +116,24 @@ def _entry(index: int, table, kit) -> Entry:
     if nearest not in kit:
         raise CatalogError(f"cell {name}: 'nearest' {nearest} is not a cell of the kit library")
 
-    return Entry(name, expression, tuple(inputs), drive, rows, late, nearest, release)
+    composed = _compositions(name, table.get("composed", []), kit)
+    return Entry(name, expression, tuple(inputs), drive, rows, late, nearest, release, composed)
+
+
+def _compositions(name: str, value, kit) -> tuple[tuple[str, ...], ...]:
+    if not isinstance(value, list):
+        raise CatalogError(f"cell {name}: 'composed' must be a list of lists of kit cells, got {value!r}")
+    result = []
+    for group in value:
+        if (not isinstance(group, list) or len(group) < 2
+                or not all(isinstance(item, str) for item in group)):
+            raise CatalogError(f"cell {name}: each 'composed' entry must list two or more kit cells, "
+                               f"got {group!r}")
+        for item in group:
+            if item not in kit:
+                raise CatalogError(f"cell {name}: 'composed' cell {item} is not a cell of the kit library")
+        result.append(tuple(group))
+    return tuple(result)
 
 
 def load(path="cells/catalog.toml", kit=None) -> list[Entry]:

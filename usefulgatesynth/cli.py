@@ -2,6 +2,7 @@
 # cli.py  Command line of usefulgatesynth
 # ----------------------------------------------------------------------
 import argparse
+import json
 import os
 import shutil
 import subprocess
@@ -30,6 +31,7 @@ VIEWS = {
     "plan":      "plan/{}.json",
     "gds":       "gds/{}.gds",
     "lef":       "lef/{}.lef",
+    "qa":        "qa/{}.json",
     "verilog":   "verilog/{}.v",
     "datasheet": "doc/cells/{}.md",
 }
@@ -39,6 +41,7 @@ STAGED = {
     "plan":      "plan.json",
     "gds":       "cell.gds",
     "lef":       "cell.lef",
+    "qa":        "qa.json",
     "verilog":   "cell.v",
     "datasheet": "cell.md",
 }
@@ -171,14 +174,25 @@ def move_into_place(staged, placed):
 # Steps
 # ======================================================================
 
+def sizing_values(rules, template, bands):
+    """Lengths the sizing step takes from the template and the rule table (um)."""
+    inverter = {side: tech.template_length(template, "inv_1", "w" + side) / 1000 for side in ("n", "p")}
+    return {
+        "inv":    inverter,
+        "bands":  bands,
+        "floor":  rules.value("Cnt.a") + 2 * rules.value("Cnt.c"),
+        "grid":   rules.grid,
+        "length": rules.value("Gat.a"),
+    }
+
+
 def order_entry(entry, rules, template, bands):
     """Networks, sizing and gate order of one catalogue entry, best first."""
-    inverter = {"n": template["inv_1"]["wn"], "p": template["inv_1"]["wp"]}
-    floor = rules.value("Cnt.a") + 2 * rules.value("Cnt.c")
-    return ordering.order_cell(entry, inv=inverter, bands=bands, floor=floor, grid=rules.grid)
+    return ordering.order_cell(entry, **sizing_values(rules, template, bands))
 
 
-def klayout(script, **variables):
+def klayout(script, allowed=(0,), **variables):
+    """Run a KLayout macro; returns its exit status, which must be one of allowed."""
     command = ["klayout", "-b", "-r", str(ROOT / "layout" / script)]
     for name, value in variables.items():
         command += ["-rd", "%s=%s" % (name, value)]
@@ -186,8 +200,26 @@ def klayout(script, **variables):
         result = subprocess.run(command, capture_output=True, text=True)
     except FileNotFoundError:
         raise UsefulError("klayout is not on PATH, so %s cannot run" % script) from None
-    if result.returncode != 0:
+    if result.returncode not in allowed:
         raise UsefulError("%s failed:\n%s%s" % (script, result.stdout, result.stderr))
+    if result.returncode != 0:
+        sys.stderr.write(result.stderr)
+    return result.returncode
+
+
+def tracks_file():
+    """The routing tracks of the block flow's platform."""
+    path = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "make_tracks.tcl"
+    if not path.is_file():
+        raise UsefulError("the platform's track file %s does not exist; set FLOW_HOME" % path)
+    return path
+
+
+def read_qa(path):
+    try:
+        return json.loads(Path(path).read_text(encoding="utf-8"))
+    except (OSError, ValueError) as error:
+        raise UsefulError("cannot read the QA report %s: %s" % (path, error)) from None
 
 
 def build_cell(entry, out):
@@ -216,8 +248,13 @@ def build_cell(entry, out):
         klayout("draw_cell.rb", plan=staged["plan"], rules=RULES, template=TEMPLATE, out=staged["gds"])
         klayout("write_lef.rb", gds=staged["gds"], cdl=staged["schematic"], template=TEMPLATE,
                 out=staged["lef"])
+
+        # A failing pin is reported in the QA file and the datasheet, and make qa fails on it
+        klayout("qa.rb", allowed=(0, 1), gds=staged["gds"], plan=staged["plan"], rules=RULES,
+                template=TEMPLATE, tracks=tracks_file(), out=staged["qa"])
         staged["datasheet"].write_text(datasheet.render(
-            order, cell_plan, staged["lef"], kit_lef, entry.nearest, template["site"]["width"]))
+            order, cell_plan, staged["lef"], kit_lef, entry.nearest, template["site"]["width"],
+            entry.composed, read_qa(staged["qa"])))
 
         move_into_place(staged, placed)
         finished = True

@@ -55,20 +55,51 @@ def _lef_line(macros, words, name, pin, properties):
     return name, pin, properties
 
 
-def render(order, plan, lef_path, kit_lef, nearest, site):
+def kit_row(kit_macros, cells, site):
+    """Sites, width, height and area of kit cells placed side by side in one row."""
+    sizes = []
+    for name in cells:
+        if name not in kit_macros or "size" not in kit_macros[name]:
+            raise UsefulError("the kit LEF has no MACRO %s with a SIZE" % name)
+        sizes.append(kit_macros[name]["size"])
+    heights = {height for _, height in sizes}
+    if len(heights) != 1:
+        raise UsefulError("the kit cells %s differ in height" % " + ".join(cells))
+    width = sum(width for width, _ in sizes)
+    height = heights.pop()
+    return {"name": " + ".join(cells), "sites": round(width / site), "width": width,
+            "height": height, "area": width * height}
+
+
+def qa_rows(qa):
+    """Pin rows and counts of a QA report, refused when a section is missing."""
+    try:
+        pins = [{"name": name, "least": data["metal2_least"], "phase": data["least_phase"],
+                 "share": data["metal1_share"]}
+                for name, data in qa["pins"].items()]
+        summary = {"drawn": qa["breaks"]["drawn"], "planned": qa["breaks"]["plan"],
+                   "metal2": qa["metal2_shapes"], "passed": qa["pass"], "failures": qa["failures"],
+                   "phases": len(qa["phases"])}
+    except (KeyError, TypeError) as error:
+        raise UsefulError("the QA report has no %s" % error) from None
+    if not pins:
+        raise UsefulError("the QA report lists no pins")
+    return pins, summary
+
+
+def render(order, plan, lef_path, kit_lef, nearest, site, composed=(), qa=None):
     macros = lef_macros(lef_path)
     if order["cell"] not in macros or "size" not in macros[order["cell"]]:
         raise UsefulError("%s has no MACRO %s with a SIZE" % (lef_path, order["cell"]))
     own = macros[order["cell"]]
     width, height = own["size"]
     kit = None
-    if nearest:
+    compositions = []
+    if nearest or composed:
         kit_macros = lef_macros(kit_lef)
-        if nearest not in kit_macros:
-            raise UsefulError("the kit LEF has no MACRO %s" % nearest)
-        kit_width, kit_height = kit_macros[nearest]["size"]
-        kit = {"name": nearest, "sites": round(kit_width / site), "width": kit_width,
-               "height": kit_height, "area": kit_width * kit_height}
+        if nearest:
+            kit = kit_row(kit_macros, [nearest], site)
+        compositions = [kit_row(kit_macros, list(cells), site) for cells in composed]
     ports = []
     for port, data in own["pins"].items():
         area = data.get("ANTENNAGATEAREA")
@@ -79,6 +110,9 @@ def render(order, plan, lef_path, kit_lef, nearest, site):
         leaf_data = order["leaves"][leaf]
         groups.append({"leaf": leaf, "fingers": leaf_data["fingers"],
                        "wn": leaf_data["n"]["width"], "wp": leaf_data["p"]["width"]})
+    if qa is None:
+        raise UsefulError("the datasheet needs the QA report of %s" % order["cell"])
+    pins, summary = qa_rows(qa)
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(os.path.join(os.path.dirname(__file__), "templates")),
         keep_trailing_newline=True, undefined=jinja2.StrictUndefined)
@@ -86,4 +120,5 @@ def render(order, plan, lef_path, kit_lef, nearest, site):
         cell=order["cell"], rows=order["rows"], drive=order["drive"],
         expression=re.sub(r"\s+", " ", order["expression"]), ports=ports,
         sites=round(width / site), width=width, height=height, area=width * height, kit=kit,
+        compositions=compositions, pins=pins, qa=summary,
         groups=groups, breaks=plan["breaks"], metal2=len(plan.get("metal2", [])))

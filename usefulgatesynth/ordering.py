@@ -23,17 +23,7 @@ from usefulgatesynth.networks import (
     series_orders,
     with_series_order,
 )
-from usefulgatesynth.sizing import (
-    BANDS,
-    DOUBLE_P_BAND,
-    FLOOR,
-    GRID,
-    INVERTER,
-    LENGTH,
-    Sizing,
-    annotate,
-    size,
-)
+from usefulgatesynth.sizing import NAMES, Sizing, annotate, size
 
 ALTERNATIVES = 8
 ORIENTATION_LIMIT = 64
@@ -312,7 +302,7 @@ class Order:
         return result
 
     def devices(self) -> list[dict]:
-        """Device list; a double-height cell lists its nMOS network twice."""
+        """Device list; a network drawn in both halves is listed twice."""
         devices = []
         for side in SIDES:
             nets = device_nets(self.networks.graph(side))
@@ -329,14 +319,14 @@ class Order:
                         "drain": drain,
                         "source": source,
                         "w": _um(finger_size.width[side]),
-                        "l": LENGTH,
+                        "l": _um(self.sizing.length),
                         "ng": fingers,
                     })
         return devices
 
     @staticmethod
     def _copy_net(net: str, side: str, copy: int, internal: int) -> str:
-        # The second nMOS copy gets its own internal nets, numbered on from the first
+        # The second copy gets its own internal nets, numbered on from the first
         if copy == 0 or not net.startswith(side):
             return net
         return f"{side}{int(net[1:]) + copy * internal}"
@@ -445,7 +435,7 @@ class _Evaluator:
         groups = {}
         results = {}
         for side in SIDES:
-            # Both nMOS copies of a double-height cell load the output
+            # Both copies of a network drawn twice load the output
             copies = self.sizing.copies[side]
             groups[side] = tuple(
                 Group(leaf, nets[side][leaf], fingers, self.size(leaf, fingers).finger[side] * copies)
@@ -622,24 +612,24 @@ def check_size(tree: Node, late: str = "") -> int:
 
 def order_cell(
     entry,
-    inv: dict[str, float] = INVERTER,
-    bands: dict[str, tuple[float, float]] = BANDS,
-    floor: float = FLOOR,
-    grid: float = GRID,
-    double_p_band: tuple[float, float] = DOUBLE_P_BAND,
+    *,
+    inv: dict[str, float],
+    bands: dict[str, tuple[float, float]],
+    floor: float,
+    grid: float,
+    length: float,
 ) -> list[Order]:
-    """Parse, build, size and order one catalogue entry."""
+    """Parse, build, size and order one catalogue entry; lengths in um as for size()."""
     tree = parse(entry.expression)
     check_size(tree, entry.late)
     networks = build(tree, entry.late)
-    sizing = size(networks, entry.drive, entry.rows, inv, bands, floor, grid, double_p_band)
+    sizing = size(networks, entry.drive, entry.rows, inv=inv, bands=bands, floor=floor, grid=grid, length=length)
     orders = choose(networks, sizing, entry.late)
     notes = []
     if sizing.double_height:
-        notes.append(
-            "double height: nMOS sized per copy at half width and listed twice, "
-            "pMOS in one tall band; this arrangement is not drawn yet"
-        )
+        halves = {1: "one half", 2: "both halves at half width"}
+        placed = ", ".join(f"{NAMES[side]} in {halves[sizing.copies[side]]}" for side in SIDES)
+        notes.append(f"double height: {placed}; this arrangement is not drawn yet")
     for order in orders:
         order.cell = entry.name
         order.expression = entry.expression

@@ -130,16 +130,21 @@ class Dimensions:
         row_p = outer_p - self.track_pitch
         low_n, high_n = self.band["n"]
         low_p, high_p = self.band["p"]
-        pin = self.snap_down((high_n + low_p) // 2)
         clearance = self.high(self.pin_height) + self.m1_space + self.high(self.m1_width)
         reach = self.high(self.contact) + self.activ_enclosure
         if row_n - reach < low_n or row_n + reach > high_n:
             raise UsefulError("the nMOS contact row at %.3f um does not fit the nMOS band" % um(row_n))
         if row_p - reach < low_p or row_p + reach > high_p:
             raise UsefulError("the pMOS contact row at %.3f um does not fit the pMOS band" % um(row_p))
+
+        # the pad track sits on the grid point nearest the middle that clears both bands
         pad_reach = self.high(self.contact) + self.poly_contact_to_activ
-        if pin - pad_reach < high_n or pin + pad_reach > low_p:
-            raise UsefulError("the poly contact track at %.3f um is too close to a band" % um(pin))
+        lowest = self.snap_up(high_n + pad_reach)
+        highest = self.snap_down(low_p - pad_reach)
+        if lowest > highest:
+            raise UsefulError("the poly contact track needs %.3f um between the bands at %.3f and %.3f um"
+                              % (um(2 * pad_reach), um(high_n), um(low_p)))
+        pin = min(max(self.snap_down((high_n + low_p) // 2), lowest), highest)
 
         lower = []
         y = row_n + self.track_pitch

@@ -10,15 +10,7 @@ from usefulgatesynth.errors import UsefulError
 from usefulgatesynth.expr import Node
 from usefulgatesynth.networks import SIDES, Networks, dual
 
-# Kit values, used where the template is not passed in (um)
-INVERTER       = {"n": 0.74, "p": 1.12}
-LENGTH         = 0.13
-BANDS          = {"n": (0.48, 1.44), "p": (2.06, 3.30)}
-DOUBLE_P_BAND  = (2.06, 5.50)
-FLOOR          = 0.30
-GRID           = 0.005
-
-NAMES = {"n": "nMOS", "p": "pMOS"}
+NAMES       = {"n": "nMOS", "p": "pMOS"}
 DRIVE_LIMIT = 4
 
 
@@ -52,7 +44,7 @@ class FingerSize:
 class Sizing:
     """Sizes of every leaf of one gate.
 
-    For rows = 2 the nMOS figures are those of one of the two copies.
+    The figures of a network drawn twice (copies 2) are those of one copy.
     """
 
     drive: int
@@ -62,6 +54,7 @@ class Sizing:
     height: dict[str, int]
     floor: int
     grid: int
+    length: int
     leaves: dict[str, LeafSize]
 
     @property
@@ -151,36 +144,51 @@ def longest_paths(tree: Node) -> dict[str, int]:
 # Sizing
 # ----------------------------------------------------------------------
 
+def _targets(totals: dict[str, dict[str, int]], copies: dict[str, int], grid: int) -> dict[str, dict[str, int]]:
+    return {
+        leaf: {side: _round_up(-(-total[side] // copies[side]), grid) for side in SIDES}
+        for leaf, total in totals.items()
+    }
+
+
+def _least_fingers(target: dict[str, int], height: dict[str, int]) -> int:
+    return max(-(-target[side] // height[side]) for side in SIDES)
+
+
 def size(
     networks: Networks,
     drive: int,
     rows: int = 1,
-    inv: dict[str, float] = INVERTER,
-    bands: dict[str, tuple[float, float]] = BANDS,
-    floor: float = FLOOR,
-    grid: float = GRID,
-    double_p_band: tuple[float, float] = DOUBLE_P_BAND,
+    *,
+    inv: dict[str, float],
+    bands: dict[str, tuple[float, float]],
+    floor: float,
+    grid: float,
+    length: float,
 ) -> Sizing:
-    """Width of every device for a drive-k gate, and its least finger count."""
+    """Width of every device for a drive-k gate, and its least finger count.
+
+    Every length is in um and comes from the template or the rule table:
+    the reference inverter (inv), the gate bands, the finger floor, the
+    grid and the gate length.
+    """
     if isinstance(drive, bool) or not isinstance(drive, int) or not 1 <= drive <= DRIVE_LIMIT:
         raise SizingError(f"drive must be a positive integer of at most {DRIVE_LIMIT}, got {drive!r}")
     if rows not in (1, 2) or isinstance(rows, bool):
         raise SizingError(f"rows must be 1 or 2, got {rows!r}")
     for side in SIDES:
-        if side not in inv:
+        if not isinstance(inv, dict) or side not in inv:
             raise SizingError(f"reference inverter has no {NAMES[side]} width")
-        if side not in bands:
+        if not isinstance(bands, dict) or side not in bands:
             raise SizingError(f"no {NAMES[side]} band given")
 
     grid_nm = _nanometres(grid, "grid")
     reference = {side: _nanometres(inv[side], f"reference {NAMES[side]} width") for side in SIDES}
     floor_nm = _round_up(_nanometres(floor, "finger floor"), grid_nm)
-
-    # Double height: two nMOS copies at half width, one tall pMOS band
-    copies = {"n": 2 if rows == 2 else 1, "p": 1}
+    length_nm = _nanometres(length, "gate length")
+    if length_nm % grid_nm:
+        raise SizingError(f"gate length {length_nm / 1000:.3f} um is off the {grid_nm / 1000:.3f} um grid")
     height = {side: _band_height(bands[side], f"{NAMES[side]} band") for side in SIDES}
-    if rows == 2:
-        height["p"] = _band_height(double_p_band, "double-height pMOS band")
     for side in SIDES:
         if floor_nm > height[side]:
             raise SizingError(
@@ -189,17 +197,26 @@ def size(
             )
 
     paths = {"n": longest_paths(networks.tree), "p": longest_paths(dual(networks.tree))}
+    path = {leaf.leaf: {side: paths[side][leaf.leaf] for side in SIDES} for leaf in networks.tree.leaves()}
+    totals = {leaf: {side: drive * path[leaf][side] * reference[side] for side in SIDES} for leaf in path}
+
+    # Copies per network
+    copies = {side: rows for side in SIDES}
+    if rows == 2:
+        # A network goes into one half when the floor would grow any half-width device
+        halves = _targets(totals, copies, grid_nm)
+        for side in SIDES:
+            if any(half[side] < _least_fingers(half, height) * floor_nm for half in halves.values()):
+                copies[side] = 1
+
+    targets = _targets(totals, copies, grid_nm)
     leaves = {}
     for leaf in networks.tree.leaves():
-        path = {side: paths[side][leaf.leaf] for side in SIDES}
-        target = {}
-        for side in SIDES:
-            total = drive * path[side] * reference[side]
-            target[side] = _round_up(-(-total // copies[side]), grid_nm)
+        target = targets[leaf.leaf]
         need = {side: -(-target[side] // height[side]) for side in SIDES}
-        leaves[leaf.leaf] = LeafSize(leaf.leaf, leaf.name, path, target, need, max(need.values()))
+        leaves[leaf.leaf] = LeafSize(leaf.leaf, leaf.name, path[leaf.leaf], target, need, max(need.values()))
 
-    sizing = Sizing(drive, rows, copies, reference, height, floor_nm, grid_nm, leaves)
+    sizing = Sizing(drive, rows, copies, reference, height, floor_nm, grid_nm, length_nm, leaves)
 
     # Rounding up can push a finger past a band that is off the grid
     for name, leaf_size in leaves.items():

@@ -275,3 +275,67 @@ text  = '''
 [[cell]
 name = "us_bad_1"
 '''
+
+[[case]]
+label = "composed not a list"
+words = ["'composed' must be a list of lists"]
+text  = '''
+[[cell]]
+name       = "us_bad_1"
+expression = "!(A | B)"
+inputs     = ["A", "B"]
+drive      = 1
+rows       = 1
+late       = ""
+nearest    = "sg13g2_nor2_1"
+release    = "central"
+composed   = "sg13g2_or2_1"
+'''
+
+[[case]]
+label = "composed of one cell"
+words = ["two or more kit cells"]
+text  = '''
+[[cell]]
+name       = "us_bad_1"
+expression = "!(A | B)"
+inputs     = ["A", "B"]
+drive      = 1
+rows       = 1
+late       = ""
+nearest    = "sg13g2_nor2_1"
+release    = "central"
+composed   = [["sg13g2_or2_1"]]
+'''
+
+[[case]]
+label = "composed not names"
+words = ["two or more kit cells"]
+text  = '''
+[[cell]]
+name       = "us_bad_1"
+expression = "!(A | B)"
+inputs     = ["A", "B"]
+drive      = 1
+rows       = 1
+late       = ""
+nearest    = "sg13g2_nor2_1"
+release    = "central"
+composed   = [["sg13g2_or2_1", 2]]
+'''
+
+[[case]]
+label = "composed of a foreign cell"
+words = ["'composed' cell sg13g2_nokit_1 is not a cell of the kit library"]
+text  = '''
+[[cell]]
+name       = "us_bad_1"
+expression = "!(A | B)"
+inputs     = ["A", "B"]
+drive      = 1
+rows       = 1
+late       = ""
+nearest    = "sg13g2_nor2_1"
+release    = "central"
+composed   = [["sg13g2_or2_1", "sg13g2_nokit_1"]]
+'''

@@ -4,15 +4,21 @@
 # Breaks are counted per network. Output diffusion (output_cap, nm) adds
 # one finger width for every output strip of both networks, the wider one
 # where two groups share the strip, and columns is the total finger count.
-# A double-height cell counts both nMOS copies.
+# A network drawn in both halves of a double-height cell counts both copies.
 #
-# us_oa211oi_1 and us_a32oi_1 are counted by hand below. The other rows
-# were taken from order_cell on commit 50f6a4b, and their break counts
-# were then checked with breaks() on the chosen sequence. The single nMOS
-# break of us_a222oi_2 sits between A2 (n1 VSS n1) and B1 (n2 Y n2),
-# whose facing strips are n1 and n2. An exhaustive search with breaks()
-# over every series order, leaf order and finger count (least or one
-# more) found no order of that cell with fewer breaks.
+# us_oa211oi_1 and us_a32oi_1 are counted by hand below. The other
+# single-row cells were taken from order_cell on commit 50f6a4b. The four
+# double-height cells (us_nand4_4, us_nor4_4, us_a222oi_2, us_nand6_1)
+# were taken from order_cell with the values of sizing_kit.toml in the
+# change that added that file, once each network was sized in two
+# halves, as printed by
+#   python3 -m pytest -s -p no:cacheprovider tests/test_ordering.py -k whole_catalogue
+# Every break count was then checked with breaks() on the chosen sequence.
+# The single nMOS break of us_a222oi_2 (A1:4 A2:3 B1:3 B2:4 C1:4 C2:4)
+# sits between B2 (n2 Y n2 Y n2) and C1 (n3 Y n3 Y n3), whose facing
+# strips are n2 and n3. The exhaustive search (ordering.exhaustive) over
+# every series order, leaf order and finger count (least or one more)
+# found no order of that cell with fewer breaks.
 
 [us_oa211oi_1]
 # B3 C3 A3 D4, fingers in nm (nMOS / pMOS): B and C 495 / 1120,
@@ -44,7 +50,7 @@ columns    = 13
 [us_nand4_4]
 breaks_n   = 0
 breaks_p   = 0
-output_cap = 14880
+output_cap = 15200
 columns    = 30
 
 [us_oa211oi_2]
@@ -75,14 +81,14 @@ columns    = 16
 [us_nor4_4]
 breaks_n   = 0
 breaks_p   = 0
-output_cap = 16770
-columns    = 26
+output_cap = 14890
+columns    = 34
 
 [us_a222oi_2]
 breaks_n   = 1
 breaks_p   = 0
 output_cap = 11160
-columns    = 14
+columns    = 22
 
 [us_nand6_1]
 breaks_n   = 0

@@ -8,7 +8,7 @@ Two commands set up and exercise a fresh machine from the repository root.
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages of `requirements.txt` and this package in editable mode, and builds the default cell set (the Makefile's `CELLS`, now us_oa211oi_1) into `build/` |
+| `make` | installs the Python packages of `requirements.txt` and this package in editable mode, and builds the default cell set (the Makefile's `CELLS`, now the single-row central cells us_oa211oi_1, us_o22ai_1 and us_a211oi_1) into `build/` |
 | `make check` | runs everything CI runs: the unit tests, the ordering report, the build and `signoff run signoff/usefulgatesynth.toml` |
 
 `.ci/run` installs what it uses and calls `make check`.
@@ -23,6 +23,7 @@ The tools below must be on the machine. Only the process kit under `PDK_ROOT` is
 | KLayout 0.30 (`klayout -b`) | drawing and LEF writing |
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | rule decks, kit cells, models |
 | `signoff` | sign-off of the library |
+| OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) | the platform's routing tracks, read by the QA deck |
 
 `signoff` is the project's sign-off command and the only judge of DRC, LVS, extraction, abutment, LEF, logic and the other checks it makes. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
 
@@ -81,12 +82,17 @@ Bad input is refused with a message and exit status 2 before anything is written
 | `--catalog` | it is missing, a folder, not UTF-8, not valid TOML, or has an entry that is garbled, reserved, past a limit or names a `nearest` cell absent from the kit |
 | kit LEF | `$PDK_ROOT/ihp-sg13g2/` plus the template's `sources.lef` is missing (`PDK_ROOT` defaults to `/opt/pdk`) |
 | `klayout` | it is not on PATH or a macro fails |
+| track file | `$FLOW_HOME/platforms/ihp-sg13g2/make_tracks.tcl` is missing or garbled |
 
 ### 3.4 Gate order and delay estimate
 
 `make ordering-report` runs the gate-order chooser and an exhaustive search of the same space (every series order, input order and finger count F or F + 1) on every catalogue cell and writes `doc/ordering.md`. It prints each cell on which the chooser has more diffusion breaks than the exhaustive least, and exits with status 1 when fewer than 9 of 10 cells reach it.
 
 `usefulgatesynth/elmore.py` estimates tpHL and tpLH as 0.69 times the Elmore time constant of the worst conducting path, with every node on that path at its full diffusion capacitance. Its unit figures for SG13G2 are not fitted yet, so it is tested only against hand-worked cases, among them section 4 of 'Exercise 21: complex gate D plus A times (B plus C), sizing and Elmore delays'.
+
+### 3.5 Pin access
+
+The build runs the QA deck `layout/qa.rb` after the LEF and writes `build/qa/CELL.json`. It places the cell in every phase against the platform's routing tracks and requires a Metal2 access point on every signal pin in each of them. It also compares the drawn diffusion breaks with the plan's. Its figures go into the datasheet. A failing pin does not stop `usefulgatesynth build`, but `make qa`, which `make` runs on every cell of `CELLS`, fails on it.
 
 ## 4 Repository
 

@@ -15,16 +15,16 @@ Table 1 gives, for each cell, the breaks in the nMOS and pMOS networks of the ch
 
 | cell | rows | chooser n/p | optimum n/p | chooser columns | least columns at optimum | sequences searched | chooser (s) | exhaustive (s) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| us_oa211oi_1 | 1 | 0/0 | 0/0 | 13 | 12 | 3072 | 0.02 | 0.01 |
-| us_o22ai_1 | 1 | 0/0 | 0/0 | 11 | 10 | 3072 | 0.05 | 0.01 |
-| us_a211oi_1 | 1 | 0/0 | 0/0 | 13 | 12 | 4608 | 0.03 | 0.02 |
-| us_nand4_4 | 2 | 0/0 | 0/0 | 30 | 28 | 9216 | 0.11 | 0.02 |
-| us_oa211oi_2 | 1 | 0/0 | 0/0 | 24 | 24 | 3072 | 0.02 | 0.01 |
-| us_a32oi_1 | 1 | 0/0 | 0/0 | 15 | 14 | 92160 | 0.19 | 0.18 |
-| us_o221ai_1 | 1 | 0/0 | 0/0 | 16 | 15 | 92160 | 0.07 | 0.19 |
-| us_nor4_4 | 2 | 0/0 | 0/0 | 26 | 26 | 9216 | 0.07 | 0.02 |
-| us_a222oi_2 | 2 | 1/0 | 1/0 | 14 | 14 | 2211840 | 5.53 | 2.44 |
-| us_nand6_1 | 2 | 0/0 | 0/0 | 20 | 18 | 33177600 | 3.15 | 8.19 |
+| us_oa211oi_1 | 1 | 0/0 | 0/0 | 13 | 12 | 3072 | 0.03 | 0.02 |
+| us_o22ai_1 | 1 | 0/0 | 0/0 | 11 | 10 | 3072 | 0.06 | 0.02 |
+| us_a211oi_1 | 1 | 0/0 | 0/0 | 13 | 12 | 4608 | 0.05 | 0.02 |
+| us_nand4_4 | 2 | 0/0 | 0/0 | 30 | 28 | 9216 | 0.12 | 0.03 |
+| us_oa211oi_2 | 1 | 0/0 | 0/0 | 24 | 24 | 3072 | 0.03 | 0.02 |
+| us_a32oi_1 | 1 | 0/0 | 0/0 | 15 | 14 | 92160 | 0.21 | 0.18 |
+| us_o221ai_1 | 1 | 0/0 | 0/0 | 16 | 15 | 92160 | 0.06 | 0.19 |
+| us_nor4_4 | 2 | 0/0 | 0/0 | 34 | 34 | 9216 | 0.07 | 0.02 |
+| us_a222oi_2 | 2 | 1/0 | 0/1 | 22 | 18 | 2211840 | 5.82 | 2.69 |
+| us_nand6_1 | 2 | 0/0 | 0/0 | 20 | 18 | 33177600 | 3.43 | 8.77 |
 
 ## 3 Sequences and series orders
 
@@ -39,8 +39,8 @@ Table 2 gives the chooser's column sequence (input and finger count) and its ser
 | us_oa211oi_2 | B:6 C:7 A:5 D:6 | n: A (B\|C); p: D (A\|(B-C)); p: B C | D:6 A:5 C:7 B:6 | n: A (B\|C); p: D (A\|(B-C)); p: B C |
 | us_a32oi_1 | A1:3 A2:3 A3:3 B1:3 B2:3 | n: A3 A2 A1; n: B1 B2; p: (B1\|B2) (A1\|A2\|A3) | A1:3 A2:3 A3:3 B2:3 B1:2 | n: A1 A2 A3; n: B1 B2; p: (A1\|A2\|A3) (B1\|B2) |
 | us_o221ai_1 | A1:3 A2:3 C1:3 B1:3 B2:4 | n: (A1\|A2) C1 (B1\|B2); p: A2 A1; p: B2 B1 | A1:3 A2:3 C1:3 B1:3 B2:3 | n: (A1\|A2) C1 (B1\|B2); p: A1 A2; p: B1 B2 |
-| us_nor4_4 | A:6 B:7 C:7 D:6 | p: A B C D | A:6 B:7 C:7 D:6 | p: A B C D |
-| us_a222oi_2 | A1:2 A2:2 B1:2 B2:3 C1:3 C2:2 | n: A1 A2; n: B1 B2; n: C2 C1; p: (A1\|A2) (B1\|B2) (C1\|C2) | A1:2 A2:2 B1:2 B2:3 C2:3 C1:2 | n: A1 A2; n: B1 B2; n: C1 C2; p: (A1\|A2) (B1\|B2) (C1\|C2) |
+| us_nor4_4 | A:8 B:9 C:9 D:8 | p: A B C D | A:8 B:9 C:9 D:8 | p: A B C D |
+| us_a222oi_2 | A1:4 A2:3 B1:3 B2:4 C1:4 C2:4 | n: A1 A2; n: B2 B1; n: C1 C2; p: (C1\|C2) (B1\|B2) (A1\|A2) | A1:3 A2:3 B2:3 B1:3 C1:3 C2:3 | n: A1 A2; n: B1 B2; n: C1 C2; p: (A1\|A2) (B1\|B2) (C1\|C2) |
 | us_nand6_1 | A:4 B:3 C:3 D:3 E:3 F:4 | n: A B C D E F | A:3 B:3 C:3 D:3 E:3 F:3 | n: A B C D E F |
 
 ## 4 Misses

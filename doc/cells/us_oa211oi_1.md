@@ -20,12 +20,14 @@ The ports are listed in the schematic's order.
 
 ## 2 Size
 
-The cell is compared with the nearest kit gate by the SIZE lines of both LEF files.
+The cell is compared with the nearest kit gate and with the kit cells that compose the same function, placed side by side, by the SIZE lines of the LEF files.
 
 | cell | sites | width (um) | height (um) | area (um2) |
 |---|---|---|---|---|
 | us_oa211oi_1 | 15 | 7.20 | 3.78 | 27.216 |
 | sg13g2_a21oi_1 | 5 | 2.40 | 3.78 | 9.072 |
+| sg13g2_or2_1 + sg13g2_a21oi_1 | 10 | 4.80 | 3.78 | 18.144 |
+| sg13g2_o21ai_1 + sg13g2_nor2b_1 | 10 | 4.80 | 3.78 | 18.144 |
 
 ## 3 Devices
 
@@ -41,3 +43,19 @@ Widths are totals over all fingers.
 
 The diffusion has 0 breaks in the nMOS network and 0 in the pMOS network.
 The layout uses Metal1 and poly only.
+
+## 4 Pin access
+
+The QA deck places the cell in 224 phases against the block's routing tracks: every x offset of one period of sites and Metal2 tracks, every row phase of the Metal1 tracks and every flip. A Metal2 access point is a Via1 on a Metal2 track, on the pin and clear of other nets. The Metal1 share is the part of the phases in which a Metal1 track crosses the pin over its full width, and its goal is at least one half.
+
+| pin | least Metal2 access points | first phase with the least | Metal1 share |
+|---|---|---|---|
+| A | 1 | x0 r0 N | 0.25 |
+| B | 1 | x0 r0 FN | 0.25 |
+| C | 1 | x0 r0 N | 0.25 |
+| D | 1 | x0 r0 N | 0.25 |
+| Y | 1 | x0 r0 N | 0.25 |
+
+The drawn layout has 0 diffusion breaks in the nMOS band and 0 in the pMOS band against 0 and 0 in the plan, and 0 Metal2 shapes.
+Pins A, B, C, D, Y fall short of the Metal1 goal.
+Every pin has a Metal2 access point in every phase.
