@@ -90,3 +90,27 @@ check: all test ordering-report signoff cases
 
 clean:
 	rm -rf build
+
+# ======================================================================
+# Ring-oscillator survey, outside CI
+# ======================================================================
+
+RING_JOBS ?= 2
+
+# Every input of every ring subject at tt and ss into doc/rings.md, then
+# the decks again, since they take the slowest inputs from that table.
+.PHONY: rings-survey
+rings-survey: cells
+	$(PYTHON) benches/make_rings.py survey -j $(RING_JOBS)
+	$(PYTHON) benches/make_rings.py decks
+
+# ======================================================================
+# Elmore calibration and comparison with extraction
+# ======================================================================
+
+# Extracts the cells and the kit inverter, fits the unit values at every
+# corner and rewrites doc/elmore.md and benches/delay_*.sp.
+.PHONY: elmore-report
+elmore-report: cells
+	signoff extract $(CONFIG) $(CELLS) sg13g2_inv_1
+	$(PYTHON) -m usefulgatesynth.calibrate --corners tt ss --cells $(CELLS)

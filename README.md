@@ -88,7 +88,9 @@ Bad input is refused with a message and exit status 2 before anything is written
 
 `make ordering-report` runs the gate-order chooser and an exhaustive search of the same space (every series order, input order and finger count F or F + 1) on every catalogue cell and writes `doc/ordering.md`. It prints each cell on which the chooser has more diffusion breaks than the exhaustive least, and exits with status 1 when fewer than 9 of 10 cells reach it.
 
-`usefulgatesynth/elmore.py` estimates tpHL and tpLH as 0.69 times the Elmore time constant of the worst conducting path, with every node on that path at its full diffusion capacitance. Its unit figures for SG13G2 are not fitted yet, so it is tested only against hand-worked cases, among them section 4 of 'Exercise 21: complex gate D plus A times (B plus C), sizing and Elmore delays'.
+`usefulgatesynth/elmore.py` estimates tpHL and tpLH as 0.69 times the Elmore time constant of the worst conducting path, with every node on that path at its full diffusion capacitance. It is tested against hand-worked cases, among them section 4 of 'Exercise 21: complex gate D plus A times (B plus C), sizing and Elmore delays'. `make elmore-report` fits its SG13G2 unit values to the extracted sg13g2_inv_1 at tt and ss and writes `doc/elmore.md`, which sets the estimates of every input of the built cells beside ngspice on the extracted cells. It runs outside `make check`.
+
+`make rings-survey` runs every input of each cell, nearest kit gate and kit composition in an 11-stage ring at tt and ss, records the slowest in `doc/rings.md` and writes the decks `benches/ring_CELL.sp` again. It runs outside `make check`, and `signoff run` runs the decks.
 
 ### 3.5 Pin access
 
