@@ -74,6 +74,10 @@ signoff: cells
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	signoff run $(CONFIG) | tee build/signoff.out
+	@echo "== ring decks, wall time from deck written to last log line"
+	@for run in build/signoff/usefulgatesynth/spec/ring_*/*/; do \
+	  echo "  $$run $$(( $$(stat -c %Y $$run/run.log) - $$(stat -c %Y $$run/run.sp) )) s"; \
+	done
 	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 # cells with repeated inputs, judged in a test configuration outside the library

@@ -756,9 +756,93 @@ def parse_sim(text, subjects):
     return figures
 
 
+# ======================================================================
+# Report of a sign-off run
+# ======================================================================
+
+REPORT_TITLE = "## 2 Rings of the sign-off run"
+FIGURE = re.compile(r"^([a-z0-9_]+)_(mhz|fj) = (\S+)$")
+
+
+def run_figures(text, where):
+    """Per-ring MHz and fJ that a deck printed; ratios and picks are left out."""
+    rings = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match or match.group(1) in ("us", "kit", "composed", "loaded"):
+            continue
+        try:
+            value = float(match.group(3))
+        except ValueError:
+            raise RingError(f"{where}: cannot read '{line.strip()}'") from None
+        if not math.isfinite(value) or value <= 0:
+            raise RingError(f"{where}: '{line.strip()}' is not a positive figure")
+        rings.setdefault(match.group(1), {})[match.group(2)] = value
+    if not rings or any("mhz" not in figures for figures in rings.values()):
+        raise RingError(f"{where}: no ring frequency printed for every ring")
+    return rings
+
+
+def lef_sites(path, name, site):
+    from usefulgatesynth.datasheet import kit_row, lef_macros
+    return kit_row(lef_macros(path), [name], site)["sites"]
+
+
+def subject_sites(entry, ring, site, kit_lef, own_lef):
+    """Width in sites of what a ring is built of: the cell, the kit gate or a composition."""
+    from usefulgatesynth.datasheet import kit_row, lef_macros
+    if ring.startswith("us_"):
+        return entry.name, lef_sites(own_lef, entry.name, site)
+    macros = lef_macros(kit_lef)
+    if ring.startswith("kit_"):
+        return entry.nearest, kit_row(macros, [entry.nearest], site)["sites"]
+    for cells in entry.composed:
+        if ring.startswith("_".join(short_name(cell) for cell in cells) + "_"):
+            return " + ".join(cells), kit_row(macros, list(cells), site)["sites"]
+    raise RingError(f"ring {ring} of {entry.name} is neither the cell, its kit gate nor a composition")
+
+
+def write_report(run_dir, run_name, catalogue=CATALOG, survey=SURVEY):
+    from usefulgatesynth import names, tech
+    template = tech.load_template(str(ROOT / "tech" / "sg13g2_template.json"))
+    site = template["site"]["width"]
+    kit_lef = names.kit_lef(template)
+    lines = [REPORT_TITLE, "",
+             f"The tables below hold every ring of the decks as `{run_name}` printed them, in the deck "
+             "logs under `build/signoff/usefulgatesynth/spec/`. The limits and their status are in that "
+             "run's `spec/table.md`. Energy is the supply energy per transition of a ring, printed for the "
+             "cell's and the kit gate's rings only. Width is the width in sites of what the ring is built "
+             "of, from the LEF files.", ""]
+    for number, corner in enumerate(("tt", "ss"), start=1):
+        lines += [f"### 2.{number} {corner}", "", f"Table {number} lists the rings at {corner}.", "",
+                  "| deck | ring | built of | sites | frequency (MHz) | energy (fJ) |",
+                  "|---|---|---|---:|---:|---:|"]
+        # a double-height cell is not drawn yet and has no deck
+        for entry in [entry for entry in central(catalogue) if entry.rows == 1]:
+            log = Path(run_dir) / f"ring_{entry.name}" / corner / "run.log"
+            try:
+                text = log.read_text(encoding="utf-8", errors="replace")
+            except OSError:
+                raise RingError(f"{log}: the run has no log of this deck") from None
+            for ring, figures in run_figures(text, log).items():
+                built, sites = subject_sites(entry, ring, site, kit_lef, ROOT / "lef" / f"{entry.name}.lef")
+                energy = f"{figures['fj']:.2f}" if "fj" in figures else ""
+                lines.append(f"| ring_{entry.name} | {ring} | {built} | {sites} | {figures['mhz']:.1f} | {energy} |")
+        lines.append("")
+
+    text = Path(survey).read_text(encoding="utf-8")
+    if REPORT_TITLE in text:
+        text = text[:text.index(REPORT_TITLE)].rstrip("\n") + "\n"
+    Path(survey).write_text(text + "\n" + "\n".join(lines).rstrip("\n") + "\n", encoding="utf-8")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=GENERATOR, description="Write the ring decks, or survey the slowest inputs first.")
-    parser.add_argument("command", nargs="?", choices=("decks", "survey"), default="decks")
+    parser.add_argument("command", nargs="?", choices=("decks", "survey", "report"), default="decks")
+    parser.add_argument("--run-dir", default=ROOT / "build" / "signoff" / "usefulgatesynth" / "spec",
+                        help="the spec folder of a sign-off run, for report")
+    parser.add_argument("--run-name", default="signoff run signoff/usefulgatesynth.toml",
+                        help="how the report names that run")
     parser.add_argument("--catalog", default=CATALOG)
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--survey", default=SURVEY, help="the document that holds the survey table")
@@ -768,6 +852,8 @@ def main(argv=None):
     try:
         if arguments.command == "survey":
             run_survey(arguments.catalog, arguments.limits, arguments.survey, arguments.jobs)
+        elif arguments.command == "report":
+            write_report(arguments.run_dir, arguments.run_name, arguments.catalog, arguments.survey)
         else:
             write_decks(arguments.catalog, arguments.limits, arguments.survey, arguments.out)
     except UsefulError as error:

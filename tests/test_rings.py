@@ -412,3 +412,66 @@ def test_committed_decks_are_current(tmp_path):
     assert written, "no deck written"
     for path in written:
         assert (ROOT / "benches" / path.name).read_text() == path.read_text(), f"benches/{path.name} is stale"
+
+
+# ----------------------------------------------------------------------
+# Report of a sign-off run
+# ----------------------------------------------------------------------
+
+RUN_LOG = """us_c_t3             =  3.846681e-09
+us_a_mhz = 7.4912764086e+02
+us_c_mhz = 5.3330242549e+02
+kit_a2_mhz = 7.4246178549e+02
+or2_a21oi_b_mhz = 3.3290144919e+02
+us_a_fj = 1.2585650909e+01
+kit_a2_fj = 5.9900745455e+00
+us_mhz = 5.3330242549e+02
+kit_mhz = 7.4246178549e+02
+composed_mhz = 3.3290144919e+02
+ratio = 7.1828939336e-01
+"""
+
+
+def test_report_reads_every_ring_and_leaves_out_the_picks():
+    found = rings.run_figures(RUN_LOG, "run.log")
+    assert found == {
+        "us_a": {"mhz": pytest.approx(749.12764086), "fj": pytest.approx(12.585650909)},
+        "us_c": {"mhz": pytest.approx(533.30242549)},
+        "kit_a2": {"mhz": pytest.approx(742.46178549), "fj": pytest.approx(5.9900745455)},
+        "or2_a21oi_b": {"mhz": pytest.approx(332.90144919)},
+    }
+
+
+@pytest.mark.parametrize("line, words", [
+    ("us_b_mhz = fast", "cannot read"),
+    ("us_b_mhz = 0", "not a positive figure"),
+    ("us_b_mhz = nan", "not a positive figure"),
+    ("us_b_fj = 1.0", "no ring frequency printed for every ring"),
+])
+def test_report_refuses_a_garbled_log(line, words):
+    with pytest.raises(UsefulError, match=words):
+        rings.run_figures(RUN_LOG + line + "\n", "run.log")
+
+
+def test_report_refuses_an_empty_log():
+    with pytest.raises(UsefulError, match="no ring frequency"):
+        rings.run_figures("ngspice-45 done\n", "run.log")
+
+
+def test_report_names_what_each_ring_is_built_of():
+    cell = catalog.find(catalog.load(ROOT / "cells" / "catalog.toml"), "us_oa211oi_1")
+    from usefulgatesynth import names
+    kit_lef = names.kit_lef()
+    own = ROOT / "lef" / "us_oa211oi_1.lef"
+    assert rings.subject_sites(cell, "us_c", 0.48, kit_lef, own) == ("us_oa211oi_1", 15)
+    assert rings.subject_sites(cell, "kit_a2", 0.48, kit_lef, own) == ("sg13g2_a21oi_1", 5)
+    assert rings.subject_sites(cell, "o21ai_nor2b_b", 0.48, kit_lef, own) == (
+        "sg13g2_o21ai_1 + sg13g2_nor2b_1", 10)
+    with pytest.raises(UsefulError, match="neither the cell"):
+        rings.subject_sites(cell, "nand2_x", 0.48, kit_lef, own)
+
+
+def test_report_without_a_deck_log_fails(tmp_path):
+    result = command("report", "--run-dir", tmp_path, "--survey", tmp_path / "rings.md")
+    assert result.returncode == 2
+    assert "the run has no log of this deck" in result.stderr

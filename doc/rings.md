@@ -2,6 +2,14 @@
 
 Every built central cell has a deck `benches/ring_CELL.sp`, written by `benches/make_rings.py` from `cells/catalog.toml`, the about texts of `signoff/usefulgatesynth.limits.toml` and the survey table of section 1.3. A deck holds an 11-stage ring of the cell through each of its inputs, a ring of the catalogue's nearest kit gate through that gate's slowest input, and a ring of each kit composition that the lock names through the composition's slowest input. `signoff` runs the decks at tt and ss on the extracted netlists, kit gates included. us_nand4_4 spans two rows and is not drawn yet, so it has no deck.
 
+The rows of the specification stood as below in `signoff run signoff/usefulgatesynth.toml` of the `.ci/run` of commit ce82bc6 on a clean clone, worst corner ss. Every binding row of a built cell was met. The cells beat the kit compositions by 1.29 to 1.80 times, but us_oa211oi_1 and us_a211oi_1 reach only 0.71 and 0.73 of the nearest kit gate, sg13g2_a21oi_1, a stretch row. They also spend about 2.9 times its supply energy per transition (section 2).
+
+| cell | slowest ring at ss (MHz, at least 100) | over the nearest kit gate (stretch, at least 1) | over the faster composition (at least 1.2) |
+|---|---:|---:|---:|
+| us_oa211oi_1 | 328.6 | 0.714 | 1.590 |
+| us_o22ai_1 | 413.3 | 1.087 | 1.796 |
+| us_a211oi_1 | 334.3 | 0.727 | 1.293 |
+
 ## 1 Survey of the slowest inputs
 
 ### 1.1 Rings
@@ -114,3 +122,61 @@ An outside run of the same benches gave the figures below, which this survey mat
 | sg13g2_or2_1 into sg13g2_a21oi_1 through C | 342 | 340.7 | 212 | 211.8 |
 
 The outside run names C as the slowest input of the or2 into a21oi composition, while this survey finds B slower by 2.3% at tt and 2.5% at ss, because the lock's (B, C) puts B on the or2 pin at the VDD end. The deck of us_oa211oi_1 therefore runs that composition through B, at 332.9 MHz (tt) and 206.6 MHz (ss), 2.7% and 2.5% under the outside figures for C.
+
+## 2 Rings of the sign-off run
+
+The tables below hold every ring of the decks as `signoff run signoff/usefulgatesynth.toml in the .ci/run of commit ce82bc6 on a clean clone` printed them, in the deck logs under `build/signoff/usefulgatesynth/spec/`. The limits and their status are in that run's `spec/table.md`. Energy is the supply energy per transition of a ring, printed for the cell's and the kit gate's rings only. Width is the width in sites of what the ring is built of, from the LEF files.
+
+### 2.1 tt
+
+Table 1 lists the rings at tt.
+
+| deck | ring | built of | sites | frequency (MHz) | energy (fJ) |
+|---|---|---|---:|---:|---:|
+| ring_us_oa211oi_1 | us_a | us_oa211oi_1 | 15 | 749.1 | 12.59 |
+| ring_us_oa211oi_1 | us_b | us_oa211oi_1 | 15 | 566.2 | 15.49 |
+| ring_us_oa211oi_1 | us_c | us_oa211oi_1 | 15 | 533.3 | 17.42 |
+| ring_us_oa211oi_1 | us_d | us_oa211oi_1 | 15 | 1200.1 | 10.28 |
+| ring_us_oa211oi_1 | kit_a2 | sg13g2_a21oi_1 | 5 | 742.5 | 5.99 |
+| ring_us_oa211oi_1 | or2_a21oi_b | sg13g2_or2_1 + sg13g2_a21oi_1 | 10 | 332.9 |  |
+| ring_us_oa211oi_1 | o21ai_nor2b_b | sg13g2_o21ai_1 + sg13g2_nor2b_1 | 10 | 307.2 |  |
+| ring_us_o22ai_1 | us_a1 | us_o22ai_1 | 13 | 668.0 | 13.11 |
+| ring_us_o22ai_1 | us_a2 | us_o22ai_1 | 13 | 693.5 | 12.13 |
+| ring_us_o22ai_1 | us_b1 | us_o22ai_1 | 13 | 730.3 | 11.54 |
+| ring_us_o22ai_1 | us_b2 | us_o22ai_1 | 13 | 679.1 | 12.77 |
+| ring_us_o22ai_1 | kit_a1 | sg13g2_o21ai_1 | 5 | 603.5 | 6.60 |
+| ring_us_o22ai_1 | or2_o21ai_b1 | sg13g2_or2_1 + sg13g2_o21ai_1 | 10 | 370.0 |  |
+| ring_us_a211oi_1 | us_a1 | us_a211oi_1 | 15 | 543.2 | 17.22 |
+| ring_us_a211oi_1 | us_a2 | us_a211oi_1 | 15 | 573.2 | 16.19 |
+| ring_us_a211oi_1 | us_b1 | us_a211oi_1 | 15 | 775.8 | 12.33 |
+| ring_us_a211oi_1 | us_c1 | us_a211oi_1 | 15 | 959.2 | 10.82 |
+| ring_us_a211oi_1 | kit_a2 | sg13g2_a21oi_1 | 5 | 742.5 | 5.99 |
+| ring_us_a211oi_1 | or2_a21oi_b1 | sg13g2_or2_1 + sg13g2_a21oi_1 | 10 | 414.8 |  |
+| ring_us_a211oi_1 | a21oi_nor2b_a2 | sg13g2_a21oi_1 + sg13g2_nor2b_1 | 10 | 337.9 |  |
+
+### 2.2 ss
+
+Table 2 lists the rings at ss.
+
+| deck | ring | built of | sites | frequency (MHz) | energy (fJ) |
+|---|---|---|---:|---:|---:|
+| ring_us_oa211oi_1 | us_a | us_oa211oi_1 | 15 | 460.8 | 10.13 |
+| ring_us_oa211oi_1 | us_b | us_oa211oi_1 | 15 | 350.2 | 12.43 |
+| ring_us_oa211oi_1 | us_c | us_oa211oi_1 | 15 | 328.6 | 13.98 |
+| ring_us_oa211oi_1 | us_d | us_oa211oi_1 | 15 | 736.9 | 8.21 |
+| ring_us_oa211oi_1 | kit_a2 | sg13g2_a21oi_1 | 5 | 459.9 | 4.82 |
+| ring_us_oa211oi_1 | or2_a21oi_b | sg13g2_or2_1 + sg13g2_a21oi_1 | 10 | 206.6 |  |
+| ring_us_oa211oi_1 | o21ai_nor2b_b | sg13g2_o21ai_1 + sg13g2_nor2b_1 | 10 | 192.0 |  |
+| ring_us_o22ai_1 | us_a1 | us_o22ai_1 | 13 | 413.3 | 10.54 |
+| ring_us_o22ai_1 | us_a2 | us_o22ai_1 | 13 | 428.8 | 9.73 |
+| ring_us_o22ai_1 | us_b1 | us_o22ai_1 | 13 | 452.1 | 9.27 |
+| ring_us_o22ai_1 | us_b2 | us_o22ai_1 | 13 | 419.0 | 10.28 |
+| ring_us_o22ai_1 | kit_a1 | sg13g2_o21ai_1 | 5 | 380.0 | 5.29 |
+| ring_us_o22ai_1 | or2_o21ai_b1 | sg13g2_or2_1 + sg13g2_o21ai_1 | 10 | 230.2 |  |
+| ring_us_a211oi_1 | us_a1 | us_a211oi_1 | 15 | 334.3 | 13.81 |
+| ring_us_a211oi_1 | us_a2 | us_a211oi_1 | 15 | 354.0 | 13.00 |
+| ring_us_a211oi_1 | us_b1 | us_a211oi_1 | 15 | 474.6 | 9.90 |
+| ring_us_a211oi_1 | us_c1 | us_a211oi_1 | 15 | 590.3 | 8.65 |
+| ring_us_a211oi_1 | kit_a2 | sg13g2_a21oi_1 | 5 | 459.9 | 4.82 |
+| ring_us_a211oi_1 | or2_a21oi_b1 | sg13g2_or2_1 + sg13g2_a21oi_1 | 10 | 258.5 |  |
+| ring_us_a211oi_1 | a21oi_nor2b_a2 | sg13g2_a21oi_1 + sg13g2_nor2b_1 | 10 | 209.8 |  |
