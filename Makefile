@@ -2,10 +2,11 @@
 # Makefile  Builds, tests and signs off the us_gates library
 # ----------------------------------------------------------------------
 PYTHON  ?= python3
-CELLS   := us_oa211oi_1 us_o22ai_1 us_a211oi_1
+CELLS   := us_oa211oi_1 us_o22ai_1 us_a211oi_1 us_nand4_4
 CONFIG  := signoff/usefulgatesynth.toml
 RULES   := tech/sg13g2_rules.json
 TEMPLATE:= tech/sg13g2_template.json
+DOUBLE  := tech/sg13g2_template_double.json
 SOURCES := $(wildcard usefulgatesynth/*.py usefulgatesynth/templates/*.j2 layout/*.rb) cells/catalog.toml
 
 .PHONY: all install cells test signoff cases check views tech clean ordering-report qa
@@ -29,15 +30,19 @@ build/.installed: requirements.txt pyproject.toml
 tech:
 	$(PYTHON) -m usefulgatesynth rules --out $(RULES)
 	$(PYTHON) -m usefulgatesynth template --out $(TEMPLATE)
+	$(PYTHON) -m usefulgatesynth double-template --template $(TEMPLATE) --rules $(RULES) --out $(DOUBLE)
 
 # ======================================================================
 # Cells (steps 2 to 7)
 # ======================================================================
 
-cells: $(CELLS:%=build/gds/%.gds)
+cells: $(CELLS:%=build/gds/%.gds) build/lef/us_sites.lef
 
-build/gds/%.gds: $(SOURCES) $(RULES) $(TEMPLATE) build/.installed
+build/gds/%.gds: $(SOURCES) $(RULES) $(TEMPLATE) $(DOUBLE) build/.installed
 	$(PYTHON) -m usefulgatesynth build $*
+
+build/lef/us_sites.lef: $(DOUBLE) usefulgatesynth/double.py build/.installed
+	$(PYTHON) -m usefulgatesynth site-lef --template $(DOUBLE) --out $@
 
 # copy the rebuilt views over the committed ones
 views: cells
@@ -47,6 +52,7 @@ views: cells
 	  cp build/verilog/$$cell.v verilog/; \
 	  cp build/doc/cells/$$cell.md doc/cells/; \
 	done
+	cp build/lef/us_sites.lef lef/
 
 # ======================================================================
 # Pin access and diffusion-break QA
@@ -58,8 +64,10 @@ TRACKS := $(or $(FLOW_HOME),/opt/orfs/flow)/platforms/ihp-sg13g2/make_tracks.tcl
 # failing pin, so the deck runs again here and its exit status gates make.
 qa: cells
 	for cell in $(CELLS); do \
+	  rows=$$($(PYTHON) -c 'import json, sys; print(json.load(open(sys.argv[1]))["rows"])' build/plan/$$cell.json) || exit 1; \
+	  template=$$(if [ "$$rows" = 2 ]; then echo $(DOUBLE); else echo $(TEMPLATE); fi); \
 	  klayout -b -r layout/qa.rb -rd gds=build/gds/$$cell.gds -rd plan=build/plan/$$cell.json \
-	    -rd rules=$(RULES) -rd template=$(TEMPLATE) -rd tracks=$(TRACKS) \
+	    -rd rules=$(RULES) -rd template=$$template -rd tracks=$(TRACKS) \
 	    -rd out=build/qa/$$cell.json || exit 1; \
 	done
 

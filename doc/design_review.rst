@@ -39,8 +39,8 @@ The table lists the nine findings R1 to R9.
    * - R4
      - Double-height us_nand4_4 needed Metal2 bridges that the LEF left uncovered.
      - blocks the mission
-     - One set of straight poly columns over two nMOS bands and one tall pMOS band, with the LEF covering every metal and via layer drawn.
-     - The LEF writer covers Metal1, Via1 and Metal2 and signoff lef passes on us_oa211oi_1. The double-height cell is not built yet (``brief:us_nand4_4``), and case 1 of section 2 shows that the tall pMOS band does not work as planned.
+     - One set of straight poly columns through four bands (nMOS, pMOS, pMOS, nMOS), each network drawn in both halves at half width (section 2, case 1), the two halves of Y joined by a Metal2 strap under a Y label, and the LEF covering every metal and via layer drawn.
+     - us_nand4_4 is built. signoff lef passes on it, and its LEF pin Y holds both Metal1 pin bars, the Metal2 strap and its two Via1s (``tests/test_double.py::test_output_strap_in_the_lef``). signoff drc, lvs and abutment pass on all four central cells, and ``tests/test_double_abutment.py`` runs the kit's deck on us_nand4_4 in all four orientations beside single-row cells on rows r and r + 1.
    * - R5
      - Tabulating every sensitising side state needs 608 runs, about 70 minutes for the central cells on 2 cores.
      - blocks the mission
@@ -83,9 +83,9 @@ A second reading of the plan raised the four cases below. The two that concern c
      - cover
    * - 1
      - In the tall pMOS band of us_nand4_4, each pMOS finger is 4 x 1.12 / 7 = 0.64 um, but a drain contacted on both sides of the 0.44 um VDD rail needs Activ out to 0.22 + M1.b + Cnt.a + Cnt.c = 0.63 um from the rail centre on each side, about 1.26 um in all. A contact under the rail would short Y to VDD. us_nand6_1 is worse at 0.37 um.
-     - holds, not built yet
+     - fixed
      - A double-height cell draws its pMOS network twice at half width, one copy in each half beside the middle rail, lists both copies in the schematic and joins the two halves of Y with a Metal2 strap on the Metal2 pin layer under a Y label, which the LEF writes as part of pin Y and the QA deck counts. A network whose half width would fall under F x 0.30 um is drawn once, in one half. Well ties stay at the cell's ends.
-     - ``brief:double_height_pmos`` until us_nand4_4 is built.
+     - Built in us_nand4_4 (7 and 8 pMOS fingers of 0.30 to 0.32 um in each half). ``tests/test_double.py`` checks the schematic's two copies on their own internal nets, the strap in the LEF and a GDS copy with one contact moved under a rail, which the QA deck fails. signoff lvs, drc and lef pass on the cell.
    * - 2
      - Internal power taken as supply energy less C V^2 on both output edges gives -432.8 fJ on the falling edge of us_oa211oi_1 with 300 fF, and a power tool then loses the load's power.
      - holds, not built yet
@@ -140,12 +140,12 @@ The design changes above (the double-height pMOS, the energy rule, the side-stat
      - Halving the pMOS of us_nand6_1 gives 0.187 um fingers, floored to 0.30 um, 61% over its sized width, and us_nor4_4's nMOS copies fare the same.
      - degrades a figure
      - A network whose half width would fall under F x 0.30 um is drawn once, in one half (section 2, case 1).
-     - ``brief:double_height_pmos``.
+     - ``tests/test_sizing.py`` (one grid step under, at and over the floor) and the schematic cases of ``tests/test_schematic.py``.
    * - 6
      - Laid out as two mirrored single-height halves, a double-height cell would get the full-width well tie under the middle rail, where straight gates cross it, and the LEF writer reads pins from Metal1 only.
      - costs a release
      - Well ties stay at the cell's ends, the Y strap is drawn on the Metal2 pin layer and the LEF writer reads Metal2 pins (section 2, case 1).
-     - ``brief:double_height_pmos``.
+     - us_nand4_4 is drawn with NWell ties only at its ends under the middle rail, 0.41 um long for Act.d. signoff drc and lef pass on it, and ``tests/test_double.py`` checks the end-tie length one grid step short.
 
 4 Review of the input and refusal changes
 -----------------------------------------
@@ -310,4 +310,66 @@ Building us_o22ai_1 and us_a211oi_1, the QA deck and the removal of typed kit va
      - The double-height sizing still used the tall pMOS band of the first plan.
      - costs a release
      - Each network of a double-height cell is sized in two halves with the ordinary bands, and a network whose half width falls under F x 0.30 um is drawn once. us_nand4_4 holds both networks twice, us_nand6_1 its pMOS once and us_nor4_4 its nMOS once.
-     - ``tests/test_sizing.py`` (double-height cases) and ``tests/test_ordering.py``. These cells are not drawn yet (``brief:double_height_pmos``).
+     - ``tests/test_sizing.py`` (double-height cases) and ``tests/test_ordering.py``. us_nand4_4 is drawn (section 7), and us_nand6_1 and us_nor4_4 were built outside the library by the review of section 7 with clean DRC and LVS.
+
+7 Findings of the double-height cells
+-------------------------------------
+
+us_nand4_4 is drawn as the lower-half single-row plan mirrored about the middle VDD rail, with the NWell ties at the cell's ends, substrate ties under the outer rails over the full width and a vertical Metal2 strap on Y. One reviewer who had only the plan, the change and the issue worked concrete cases through it, and the tests written with it found the rest. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - D1
+     - A contact of us_nand4_4 moved to (8.16, 3.78) um, under the middle VDD rail, passed the QA deck when the deck was given the single-row template, whose full-width well tie covers it. The deck never compared the cell's height with the template's site, and the Makefile chose the template by searching the plan's text.
+     - costs a release
+     - The QA deck refuses a GDS whose boundary height differs from the template's site and a plan whose rows differ from the template's, and the Makefile reads the rows from the parsed plan.
+     - ``tests/test_double.py::test_qa_refuses_a_template_of_the_other_height`` (us_nand4_4 with the single-row template, us_o22ai_1 with the double one) and ``test_qa_refuses_a_plan_without_rows``.
+   * - D2
+     - The change under review carried no tests, views, design-review entries or pending changes.
+     - blocks the mission
+     - They land with it: ``tests/test_double.py``, ``tests/test_double_abutment.py``, the committed views of us_nand4_4, ``lef/us_sites.lef`` and this section.
+     - signoff rebuilt and lock.
+   * - D3
+     - The choice of one or two copies is made at the least finger count, before the gate order may add a finger. us_nand4_4 holds its pMOS twice at 7 fingers (2.24 um against 7 x 0.30 um), and the order gives A and D 8 fingers, each floored to 0.30 um, so those halves grow to 2.40 um, 7% over their sized width. In general the added finger can grow a half-width network by up to 1/F.
+     - minor
+     - The rule is taken on the least finger count F that both halves need, as the sizing step computes it. The growth stays in the schematic and the datasheet.
+     - ``tests/test_double.py::test_copies_follow_the_least_finger_count_before_the_order_adds_one``.
+   * - D4
+     - For a network drawn once (us_nor4_4's nMOS), the QA deck skipped the upper band without checking that it is empty, and the datasheet spoke of breaks in each band.
+     - minor
+     - The deck fails a band that holds Activ where the plan draws its network once, and the datasheet names one band.
+     - ``tests/test_double.py::test_qa_fails_activ_in_the_band_of_a_network_drawn_once``.
+   * - D5
+     - The QA deck swept a double-height cell over 4 row phases of 7.56 um, which leaves out half the Metal1 track phases if a block's even rows start an odd multiple of 0.06 um off the track origin.
+     - minor
+     - A double-height cell is swept over the 8 row phases of a single row, 224 phases in all.
+     - ``tests/test_double.py::test_double_cell_is_swept_over_every_row_phase_of_a_single_row``.
+   * - D6
+     - The platform's power grid drops a Via1-to-TopVia1 stack with a 2.2 um Metal2 pad on the middle VDD rail under every TopMetal1 stripe (pitch 75.6 um). A Y strap within 1.41 um of a stripe's centre, about 3.7% of instances, shorts Y to VDD unless the flow repairs the supply vias.
+     - blocks the block release
+     - The block flow removes supply vias that touch an instance pin and places one double-height instance under a stripe (plan 7.3).
+     - Open until the routed block is built (``brief:pdn_strap``).
+   * - D7
+     - A candidate order wider than twice LU.a ended the whole planning with an error, so narrower candidates later in the list were never tried.
+     - minor
+     - The width refusal is raised as a join error of that candidate, and the planner goes on to the next.
+     - ``tests/test_double.py`` does not plant a cell that wide. The refusal is read in ``usefulgatesynth/plan.py``.
+   * - D8
+     - The QA deck took any tie strip span other than ``ends`` as full width, crashed with status 1 on a strip or rail without its edges, and passed a template with no rails.
+     - costs a release
+     - The deck refuses, with status 2, a span that is neither ``full`` nor ``ends``, a rail or strip without its lengths and an empty list, and the drawing refuses an unknown span.
+     - ``tests/test_double.py::test_garbled_double_template_refused`` (four cases).
+   * - D9
+     - The kit's deck does not flag a single-row cell pulled up to 0.14 um into the double-height cell beside it, because rails, ties and wells merge. It flags the pull from 0.145 um, where the rail contacts of the two cells come 0.175 um apart (Cnt.b).
+     - minor
+     - None in the cells. Overlap is the placer's to prevent.
+     - ``tests/test_double_abutment.py::test_pulled_neighbour_is_flagged`` (5 nm and 145 nm).
+
+R12 (LU.a and LU.b) is met as follows. The kit's main deck checks LU.b, and LU.a is checked only by the maximal deck, which ``run_drc.py`` runs with ``$latchUpRules`` set. The LU.a probe of ``tests/test_rules.py`` runs that way, and ``tests/test_double_abutment.py`` requires both decks to finish clean on us_nand4_4 in all four orientations among single-row cells. us_nand4_4 is 16.32 um wide, so no pMOS lies more than 8.16 um from an end tie, and a double-height candidate wider than twice LU.a (40 um) is refused. The substrate ties of a double-height cell run the full width under both outer rails, as in the single-row cells, so LU.b holds as it does there.

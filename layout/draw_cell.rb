@@ -157,39 +157,76 @@ height = nm(plan['height'])
 site = nm(template['site']['width'])
 fail_with('cell width is not a whole number of sites') unless width % site == 0
 
+# A single-row template names one of each strip. The double-height one
+# lists them, and its NWell tie under the middle rail sits at the cell's ends
+# only, so that the gate columns can cross the rail.
+rail_half = nm(template['rail']['width']) / 2
+if template['rows'] == 2
+  rails = template['rail']['rails'].map { |r| [r['net'], nm(r['y'])] }
+  strips = template['ties']['strips'].map { |t| [nm(t['activ_y_low']), nm(t['activ_y_high']), t['span']] }
+  psd = template['psd']
+  wells = [template['nwell']]
+  end_tie = nm(template['ties']['end_length'])
+else
+  rails = [['VSS', nm(template['rail']['vss_y'])], ['VDD', nm(template['rail']['vdd_y'])]]
+  strips = %w[substrate well].map do |kind|
+    [nm(template['ties'][kind]['activ_y_low']), nm(template['ties'][kind]['activ_y_high']), 'full']
+  end
+  psd = [template['psd']['tie'], template['psd']['pmos']]
+  wells = [template['nwell']]
+  end_tie = 0
+end
+fail_with("plan is #{plan['height']} um high, the template's site #{template['site']['height']} um") unless
+  nm(plan['height']) == nm(template['site']['height'])
+
 # boundary, rails and ties
 box.call(template['boundary']['layer'], 0, 0, width, height)
-rail_half = nm(template['rail']['width']) / 2
 pin_layer = template['pins']['layer']
 text_layer = template['pins']['text']
-[['VSS', nm(template['rail']['vss_y'])], ['VDD', nm(template['rail']['vdd_y'])]].each do |net, y|
+rails.each do |net, y|
   box.call('Metal1', 0, y - rail_half, width, y + rail_half)
   box.call(pin_layer, 0, y - rail_half, width, y + rail_half)
   label.call(text_layer, net, width / 2, y)
 end
 
 ties = template['ties']
-%w[substrate well].each do |kind|
-  low = nm(ties[kind]['activ_y_low'])
-  high = nm(ties[kind]['activ_y_high'])
-  box.call('Activ', 0, low, width, high)
-  x = nm(ties['contact_offset'])
-  while x + contact / 2 <= width
-    centred.call('Cont', x, (low + high) / 2, contact, contact)
-    x += nm(ties['contact_pitch'])
+pitch_x = nm(ties['contact_pitch'])
+offset_x = nm(ties['contact_offset'])
+strips.each do |low, high, span|
+  fail_with("tie strip span #{span.inspect} is neither full nor ends") unless %w[full ends].include?(span)
+  if span == 'full'
+    box.call('Activ', 0, low, width, high)
+    x = offset_x
+    while x + contact / 2 <= width
+      centred.call('Cont', x, (low + high) / 2, contact, contact)
+      x += pitch_x
+    end
+  else
+    box.call('Activ', 0, low, end_tie, high)
+    box.call('Activ', width - end_tie, low, width, high)
+    centred.call('Cont', offset_x, (low + high) / 2, contact, contact)
+    centred.call('Cont', width - offset_x, (low + high) / 2, contact, contact)
   end
 end
-tie_psd = template['psd']['tie']
-box.call('pSD', -nm(tie_psd['x_overhang']), nm(tie_psd['y_low']),
-         width + nm(tie_psd['x_overhang']), nm(tie_psd['y_high']))
 
 # wells and implants
-well = template['nwell']
-box.call('NWell', -nm(well['x_overhang']), nm(well['y_low']),
-         width + nm(well['x_overhang']), nm(well['y_high']))
-pmos_psd = template['psd']['pmos']
-box.call('pSD', -nm(pmos_psd['x_overhang']), nm(pmos_psd['y_low']),
-         width + nm(pmos_psd['x_overhang']), nm(pmos_psd['y_high']))
+wells.each do |well|
+  box.call('NWell', -nm(well['x_overhang']), nm(well['y_low']),
+           width + nm(well['x_overhang']), nm(well['y_high']))
+end
+psd.each do |implant|
+  box.call('pSD', -nm(implant['x_overhang']), nm(implant['y_low']),
+           width + nm(implant['x_overhang']), nm(implant['y_high']))
+end
+
+# gates keep Gat.d to the end ties
+if end_tie > 0
+  plan['gates'].each do |g|
+    x = nm(g['x'])
+    next if x - low(gate, grid) >= end_tie + rule.call('Gat.d') && x - low(gate, grid) + gate <= width - end_tie - rule.call('Gat.d')
+    fail_with(format('gate at %.3f um comes within Gat.d of an end tie', g['x']))
+  end
+end
 
 # diffusion
 plan['activ'].each do |item|

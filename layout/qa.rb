@@ -88,18 +88,57 @@ site_width = template_length.call('site', 'width')
 row_height = template_length.call('site', 'height')
 fail_with("cell template site is #{site_width} by #{row_height} nm") unless site_width > 0 && row_height > 0
 
-# Gate bands as in usefulgatesynth/tech.py bands()
-substrate_top = template_length.call('ties', 'substrate', 'activ_y_high')
-well_bottom   = template_length.call('ties', 'well', 'activ_y_low')
-tie_psd_top   = template_length.call('psd', 'tie', 'y_high')
-pmos_psd_top  = template_length.call('psd', 'pmos', 'y_high')
-well_low      = template_length.call('nwell', 'y_low')
-bands = {
-  'n' => [[substrate_top + rule.call('Gat.d') + rule.call('Gat.c'), tie_psd_top + rule.call('pSD.j')].max,
-          well_low - rule.call('NW.d')],
-  'p' => [well_low + rule.call('NW.c'),
-          [well_bottom - rule.call('Gat.d') - rule.call('Gat.c'), pmos_psd_top - rule.call('pSD.i')].min]
-}
+# Gate bands as in usefulgatesynth/tech.py bands(), listed with their side;
+# the double-height template lists its four
+double = template['rows'] == 2
+if double
+  bands = %w[n p].flat_map do |side|
+    template_value.call('bands', side).map { |low, high| [side, nm(low), nm(high)] }
+  end
+else
+  substrate_top = template_length.call('ties', 'substrate', 'activ_y_high')
+  well_bottom   = template_length.call('ties', 'well', 'activ_y_low')
+  tie_psd_top   = template_length.call('psd', 'tie', 'y_high')
+  pmos_psd_top  = template_length.call('psd', 'pmos', 'y_high')
+  well_low      = template_length.call('nwell', 'y_low')
+  bands = [
+    ['n', [substrate_top + rule.call('Gat.d') + rule.call('Gat.c'), tie_psd_top + rule.call('pSD.j')].max,
+     well_low - rule.call('NW.d')],
+    ['p', well_low + rule.call('NW.c'),
+     [well_bottom - rule.call('Gat.d') - rule.call('Gat.c'), pmos_psd_top - rule.call('pSD.i')].min]
+  ]
+end
+
+# Rails and tie strips, as (net, y) and (low, high, end length or nil)
+listed = lambda do |*keys|
+  value = template_value.call(*keys)
+  fail_with("cell template #{keys.join('.')} is not a list of entries") unless
+    value.is_a?(Array) && !value.empty? && value.all? { |entry| entry.is_a?(Hash) }
+  value
+end
+length_of = lambda do |entry, key, where|
+  fail_with("cell template #{where} has no length #{key}") unless entry[key].is_a?(Numeric)
+  nm(entry[key])
+end
+if double
+  rail_lines = listed.call('rail', 'rails').map do |r|
+    fail_with("cell template rail.rails has an entry without a net") unless r['net'].is_a?(String)
+    [r['net'], length_of.call(r, 'y', 'rail.rails')]
+  end
+  end_length = template_length.call('ties', 'end_length')
+  tie_strips = listed.call('ties', 'strips').map do |t|
+    fail_with("cell template ties.strips has the span #{t['span'].inspect}, not full or ends") unless
+      %w[full ends].include?(t['span'])
+    [length_of.call(t, 'activ_y_low', 'ties.strips'), length_of.call(t, 'activ_y_high', 'ties.strips'),
+     t['span'] == 'ends' ? end_length : nil]
+  end
+else
+  rail_lines = [['VSS', template_length.call('rail', 'vss_y')], ['VDD', template_length.call('rail', 'vdd_y')]]
+  tie_strips = %w[substrate well].map do |kind|
+    [template_length.call('ties', kind, 'activ_y_low'), template_length.call('ties', kind, 'activ_y_high'), nil]
+  end
+end
+rail_half = template_length.call('rail', 'width') / 2
 
 # ======================================================================
 # Routing tracks
@@ -147,13 +186,16 @@ m2_pitch  = tracks['Metal2']['-x_pitch']
 # A site offset of lcm(site, Metal2 pitch) and a row offset of lcm(row, Metal1
 # pitch) bring the tracks back to the same place in the cell.
 x_phases = site_width.lcm(m2_pitch) / site_width
-row_phases = row_height.lcm(m1_pitch) / row_height
+# A double-height cell is swept over the row phases of a single row, so a
+# block whose even rows start off the Metal1 track origin is covered too.
+row_step = double ? template_length.call('row', 'site', 'height') : row_height
+row_phases = row_step.lcm(m1_pitch) / row_step
 orientations = { 'N' => [false, false], 'FS' => [false, true], 'FN' => [true, false], 'S' => [true, true] }
 phases = []
 x_phases.times do |sites|
   row_phases.times do |row|
     orientations.each do |name, (mirror_x, mirror_y)|
-      phases << { 'name' => "x#{sites} r#{row} #{name}", 'x0' => sites * site_width, 'y0' => row * row_height,
+      phases << { 'name' => "x#{sites} r#{row} #{name}", 'x0' => sites * site_width, 'y0' => row * row_step,
                   'mirror_x' => mirror_x, 'mirror_y' => mirror_y }
     end
   end
@@ -189,6 +231,10 @@ boundary = layer_region.call(template_value.call('boundary', 'layer'))
 fail_with("#{$gds} has no #{template_value.call('boundary', 'layer')} shape") if boundary.is_empty?
 width = boundary.bbox.width
 height = boundary.bbox.height
+fail_with("#{$gds} is #{height / 1000.0} um high, the template's site #{row_height / 1000.0} um") unless
+  height == row_height
+fail_with("plan #{$plan} spans #{plan['rows'].inspect} rows, the template #{double ? 2 : 1}") unless
+  plan['rows'] == (double ? 2 : 1)
 
 # signal pins by label
 labels = {}
@@ -356,16 +402,51 @@ planned = plan['breaks']
 unless planned.is_a?(Hash) && %w[n p].all? { |side| planned[side].is_a?(Integer) }
   fail_with("plan #{$plan} has no breaks {\"n\": .., \"p\": ..}")
 end
+copies = plan.fetch('copies', { 'n' => 1, 'p' => 1 })
+frame = boundary.bbox
 drawn = {}
-bands.each do |side, (bottom, top)|
-  frame = boundary.bbox
+seen = Hash.new(0)
+bands.each do |side, bottom, top|
+  seen[side] += 1
   band = RBA::Region.new(RBA::Box.new(frame.left, frame.bottom + bottom, frame.right, frame.bottom + top))
   pieces = activ.interacting(band).count
-  fail_with("no Activ in the #{side}MOS band") if pieces.zero?
-  drawn[side] = pieces - 1
-  next if drawn[side] == planned[side]
+  where = double ? " at #{bottom / 1000.0} um" : ''
 
-  failures << "#{side}MOS breaks: #{drawn[side]} drawn, #{planned[side]} in the plan"
+  # a network drawn once in a double-height cell leaves its upper band empty
+  if seen[side] > copies.fetch(side, 1)
+    failures << "#{side}MOS band#{where} holds Activ, but the plan draws that network once" unless pieces.zero?
+    next
+  end
+  fail_with("no Activ in the #{side}MOS band#{where}") if pieces.zero?
+  count = pieces - 1
+  drawn[side] = [drawn.fetch(side, 0), count].max
+  next if count == planned[side]
+
+  failures << "#{side}MOS breaks#{where}: #{count} drawn, #{planned[side]} in the plan"
+end
+
+# Contacts under a rail lie on its tie strip, never on a transistor's diffusion
+ties = RBA::Region.new
+tie_strips.each do |low_y, high_y, length|
+  if length.nil?
+    ties.insert(RBA::Box.new(frame.left, frame.bottom + low_y, frame.right, frame.bottom + high_y))
+  else
+    ties.insert(RBA::Box.new(frame.left, frame.bottom + low_y, frame.left + length, frame.bottom + high_y))
+    ties.insert(RBA::Box.new(frame.right - length, frame.bottom + low_y, frame.right, frame.bottom + high_y))
+  end
+end
+contacts = layer_region.call('Cont')
+under_rails = 0
+rail_lines.each do |net, y|
+  rail = RBA::Region.new(RBA::Box.new(frame.left, frame.bottom + y - rail_half, frame.right, frame.bottom + y + rail_half))
+  contacts.interacting(rail).each do |polygon|
+    next if (RBA::Region.new(polygon) - ties).is_empty?
+
+    under_rails += 1
+    centre = polygon.bbox.center
+    failures << format('contact at %.3f %.3f um lies under the %s rail off its tie', centre.x / 1000.0,
+                       centre.y / 1000.0, net)
+  end
 end
 
 # ======================================================================
@@ -390,6 +471,7 @@ report = {
   'pins' => results,
   'breaks' => { 'drawn' => drawn, 'plan' => { 'n' => planned['n'], 'p' => planned['p'] } },
   'metal2_shapes' => metal2.count,
+  'contacts_under_rails' => under_rails,
   'pass' => failures.empty?,
   'failures' => failures
 }

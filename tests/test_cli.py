@@ -338,22 +338,25 @@ def test_rule_table_without_gat_a_is_refused():
         cli.sizing_values(cli.tech.Rules(table), template, bands)
 
 
-def test_double_height_is_refused_before_the_search(tmp_path, monkeypatch, capsys):
+def test_double_height_cell_builds_on_the_double_site(tmp_path):
+    result = run(tmp_path, "cell", "--expr", "!(A & B)", "--rows", "2", "--name", "us_nand2_2r",
+                 "--out", str(tmp_path / "out"))
+    assert result.returncode == 0, result.stderr
+    lef = (tmp_path / "out" / "lef" / "us_nand2_2r.lef").read_text()
+    assert "SITE us_DoubleSite ;" in lef and " BY 7.56 ;" in lef
+    assert "LAYER Metal2 ;" in lef.split("PIN Y")[1].split("END Y")[0]
+
+
+def test_double_height_without_its_template_is_refused_before_the_search(tmp_path, monkeypatch, capsys):
     searched = []
     monkeypatch.setattr(ordering, "choose", lambda *arguments, **options: searched.append(1))
+    monkeypatch.setattr(cli, "DOUBLE", tmp_path / "missing.json")
     status, stdout, stderr = run_here(tmp_path, monkeypatch, capsys, "cell", "--expr", "!(A & B & C & D & E & F)",
                                       "--rows", "2", "--name", "us_nand6_2", "--out", str(tmp_path / "out"))
     assert status == 2
-    assert "us_nand6_2 spans 2 rows" in stderr and stdout == ""
+    assert "double-height template" in stderr and "missing.json" in stderr and stdout == ""
     assert searched == []
-    assert list(tmp_path.iterdir()) == []
-
-
-def test_build_of_a_double_height_cell_exits_2(tmp_path):
-    result = run(tmp_path, "build", "us_nand4_4", "--out", str(tmp_path / "out"))
-    assert result.returncode == 2
-    assert "us_nand4_4 spans 2 rows" in result.stderr and "Traceback" not in result.stderr
-    assert list(tmp_path.iterdir()) == []
+    assert sorted(path.name for path in tmp_path.iterdir()) == []
 
 
 # ----------------------------------------------------------------------

@@ -38,7 +38,7 @@ SEARCH = tomllib.loads((ROOT / "tests" / "cases" / "ordering_exhaustive.toml").r
 KIT = tomllib.loads((ROOT / "tests" / "cases" / "sizing_kit.toml").read_text())
 WORKED = "!(D | A & (B | C))"
 JSON_KEYS = {
-    "cell", "expression", "drive", "rows", "inputs", "output", "columns", "leaves",
+    "cell", "expression", "drive", "rows", "copies", "inputs", "output", "columns", "leaves",
     "gaps", "breaks", "output_cap", "series", "devices", "alternatives",
 }
 
@@ -359,6 +359,7 @@ def test_order_json_form():
     data = orders[0].to_json()
     assert set(data) == JSON_KEYS
     assert (data["cell"], data["expression"], data["drive"], data["rows"]) == ("us_oa211oi_1", WORKED, 1, 1)
+    assert data["copies"] == {"n": 1, "p": 1}
     assert data["inputs"] == ["A", "B", "C", "D"] and data["output"] == "Y"
     assert data["breaks"] == {"n": 0, "p": 0} and data["output_cap"] == 3.27
     assert data["columns"] == ["B"] * 3 + ["C"] * 3 + ["A"] * 3 + ["D"] * 4

@@ -70,7 +70,7 @@ def hand_run(folder, case=HAND, tracks=None, plan=None, **gds_options):
     gds = build_gds(case, folder / "cell.gds", **gds_options)
     plan_path = folder / "plan.json"
     if plan is None:
-        plan = {"cell": case["cell"], "breaks": dict(case["breaks"])}
+        plan = {"cell": case["cell"], "rows": 1, "breaks": dict(case["breaks"])}
     plan_path.write_text(plan if isinstance(plan, str) else json.dumps(plan))
     tracks_path = folder / "tracks.tcl"
     tracks_path.write_text(tracks if tracks is not None else TRACKS.read_text())
@@ -184,13 +184,13 @@ VARIANTS = {
     "wide_metal2_rule":  lambda f: (dict(hand_run(f), rules=with_rule(f, "M2.a", 0.30)), None),
 
     # breaks against the plan
-    "plan_fewer_n":      lambda f: (hand_run(f, plan={"cell": "qa_hand_1", "breaks": {"n": 0, "p": 0}}), None),
-    "plan_more_n":       lambda f: (hand_run(f, plan={"cell": "qa_hand_1", "breaks": {"n": 2, "p": 0}}), None),
-    "plan_more_p":       lambda f: (hand_run(f, plan={"cell": "qa_hand_1", "breaks": {"n": 1, "p": 1}}), None),
+    "plan_fewer_n":      lambda f: (hand_run(f, plan={"cell": "qa_hand_1", "rows": 1, "breaks": {"n": 0, "p": 0}}), None),
+    "plan_more_n":       lambda f: (hand_run(f, plan={"cell": "qa_hand_1", "rows": 1, "breaks": {"n": 2, "p": 0}}), None),
+    "plan_more_p":       lambda f: (hand_run(f, plan={"cell": "qa_hand_1", "rows": 1, "breaks": {"n": 1, "p": 1}}), None),
     "no_pmos":           lambda f: (hand_run(f, changed(drop_shapes("Activ", [0.20, 2.20, 1.70, 3.20]))), None),
-    "plan_no_breaks":    lambda f: (hand_run(f, plan={"cell": "qa_hand_1"}), None),
-    "plan_text_breaks":  lambda f: (hand_run(f, plan={"cell": "qa_hand_1", "breaks": {"n": "1", "p": 0}}), None),
-    "plan_other_cell":   lambda f: (hand_run(f, plan={"cell": "qa_other_1", "breaks": {"n": 1, "p": 0}}), None),
+    "plan_no_breaks":    lambda f: (hand_run(f, plan={"cell": "qa_hand_1", "rows": 1}), None),
+    "plan_text_breaks":  lambda f: (hand_run(f, plan={"cell": "qa_hand_1", "rows": 1, "breaks": {"n": "1", "p": 0}}), None),
+    "plan_other_cell":   lambda f: (hand_run(f, plan={"cell": "qa_other_1", "rows": 1, "breaks": {"n": 1, "p": 0}}), None),
     "plan_garbled":      lambda f: (hand_run(f, plan='{"cell": "qa_hand_1", "breaks": {"n": 1,'), None),
 
     # track files

@@ -298,6 +298,15 @@ def test_double_height_half_width_at_and_under_the_floor(expression, inv, copies
     assert sized(expression, rows=2, inv=inv).copies == copies
 
 
+# one grid step over F x floor (605 against 600)
+@pytest.mark.parametrize("expression, inv", [
+    ("!(A & B)", {"n": 1.92, "p": 1.21}),
+    ("!(A | B)", {"n": 1.21, "p": 2.48}),
+])
+def test_double_height_half_width_one_step_over_the_floor(expression, inv):
+    assert sized(expression, rows=2, inv=inv).copies == {"n": 2, "p": 2}
+
+
 def test_double_height_takes_one_device_under_the_floor_for_the_network():
     # nMOS halves: D 370 under 2 x 300 (F 2 from its pMOS half 1680), A, B and C 740
     sizing = sized(CASE["expression"], rows=2)

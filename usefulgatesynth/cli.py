@@ -10,7 +10,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from usefulgatesynth import catalog, datasheet, names, ordering, plan, schematic, tech, verilog
+from usefulgatesynth import catalog, datasheet, double, names, ordering, plan, schematic, tech, verilog
 from usefulgatesynth.errors import UsefulError
 from usefulgatesynth.expr import parse
 from usefulgatesynth.generated import generated_json, write_text
@@ -18,6 +18,7 @@ from usefulgatesynth.generated import generated_json, write_text
 ROOT = Path(__file__).resolve().parent.parent
 RULES = ROOT / "tech" / "sg13g2_rules.json"
 TEMPLATE = ROOT / "tech" / "sg13g2_template.json"
+DOUBLE = ROOT / "tech" / "sg13g2_template_double.json"
 CATALOG = ROOT / "cells" / "catalog.toml"
 GENERATOR = "python -m usefulgatesynth build (usefulgatesynth/ordering.py)"
 
@@ -68,9 +69,11 @@ def technology():
 
 def preflight(entry, template):
     """Refusals of a cell that need neither the search nor the drawing; returns the kit LEF."""
-    if entry.rows != 1:
-        raise UsefulError("%s spans %d rows; double-height cells are not drawn yet"
+    if entry.rows not in (1, 2):
+        raise UsefulError("%s spans %d rows; only single and double-height cells are drawn"
                           % (entry.name, entry.rows))
+    if entry.rows == 2:
+        double.load(DOUBLE)
     kit_lef = names.kit_lef(template)
     if entry.nearest and entry.nearest not in names.kit_cells(kit_lef):
         raise UsefulError("the nearest kit cell %s of %s is not in the kit LEF %s"
@@ -226,6 +229,8 @@ def build_cell(entry, out):
     """Steps 2 to 7 for one cell; no view is moved into out unless all of them succeed."""
     rules, template, bands = technology()
     kit_lef = preflight(entry, template)
+    doubled = double.load(DOUBLE) if entry.rows == 2 else None
+    drawn_template = DOUBLE if doubled else TEMPLATE
     out = Path(out)
     scratch, made = open_output(out)
     staged = {key: scratch / name for key, name in STAGED.items()}
@@ -236,7 +241,7 @@ def build_cell(entry, out):
         orders = order_entry(entry, rules, template, bands)
         offered = orders[0].to_json(alternatives=False)
         offered["alternatives"] = [order.to_json(alternatives=False) for order in orders[1:CANDIDATES]]
-        cell_plan = plan.make_plan(offered, rules, template, bands)
+        cell_plan = plan.make_plan(offered, rules, template, bands, double=doubled)
         chosen = orders[cell_plan["order_rank"]]
         order = chosen.to_json(alternatives=False)
         write_text(staged["order"], generated_json(GENERATOR, order))
@@ -245,13 +250,13 @@ def build_cell(entry, out):
         staged["verilog"].write_text(verilog.render_verilog(entry.name, entry.expression, entry.inputs))
 
         # layout, abstract and datasheet
-        klayout("draw_cell.rb", plan=staged["plan"], rules=RULES, template=TEMPLATE, out=staged["gds"])
-        klayout("write_lef.rb", gds=staged["gds"], cdl=staged["schematic"], template=TEMPLATE,
+        klayout("draw_cell.rb", plan=staged["plan"], rules=RULES, template=drawn_template, out=staged["gds"])
+        klayout("write_lef.rb", gds=staged["gds"], cdl=staged["schematic"], template=drawn_template,
                 out=staged["lef"])
 
         # A failing pin is reported in the QA file and the datasheet, and make qa fails on it
         klayout("qa.rb", allowed=(0, 1), gds=staged["gds"], plan=staged["plan"], rules=RULES,
-                template=TEMPLATE, tracks=tracks_file(), out=staged["qa"])
+                template=drawn_template, tracks=tracks_file(), out=staged["qa"])
         staged["datasheet"].write_text(datasheet.render(
             order, cell_plan, staged["lef"], kit_lef, entry.nearest, template["site"]["width"],
             entry.composed, read_qa(staged["qa"])))
@@ -303,7 +308,8 @@ def command_build(arguments):
 
 
 # commands with parsers of their own
-MODULES = {"rules": "rules", "template": "template", "ordering-report": "report"}
+MODULES = {"rules": "rules", "template": "template", "double-template": "double",
+           "ordering-report": "report"}
 
 
 def make_parser():
@@ -312,6 +318,9 @@ def make_parser():
 
     commands.add_parser("rules", help="write the rule table from the kit's DRC decks", add_help=False)
     commands.add_parser("template", help="measure the kit's cells into the template", add_help=False)
+    commands.add_parser("double-template", help="mirror the template into the double-height one",
+                        add_help=False)
+    commands.add_parser("site-lef", help="write the LEF of the double-height site", add_help=False)
     commands.add_parser("ordering-report", help="compare the gate order with the exhaustive search",
                         add_help=False)
 
@@ -338,6 +347,8 @@ def main(argv=None):
         if argv and argv[0] in MODULES:
             module = __import__("usefulgatesynth." + MODULES[argv[0]], fromlist=["main"])
             return module.main(argv[1:])
+        if argv and argv[0] == "site-lef":
+            return double.main_site_lef(argv[1:])
         arguments = parser.parse_args(argv)
         if arguments.command == "cell":
             return command_cell(arguments)

@@ -121,4 +121,6 @@ def render(order, plan, lef_path, kit_lef, nearest, site, composed=(), qa=None):
         expression=re.sub(r"\s+", " ", order["expression"]), ports=ports,
         sites=round(width / site), width=width, height=height, area=width * height, kit=kit,
         compositions=compositions, pins=pins, qa=summary,
-        groups=groups, breaks=plan["breaks"], metal2=len(plan.get("metal2", [])))
+        groups=groups, breaks=plan["breaks"], copies=order.get("copies", {"n": 1, "p": 1}),
+        strap=sum(1 for wire in plan.get("metal2", []) if wire["net"] == order["output"]),
+        joins=sum(1 for wire in plan.get("metal2", []) if wire["net"] != order["output"]))

@@ -337,6 +337,7 @@ class Order:
             "expression": self.expression or f"!({render(self.networks.tree)})",
             "drive": self.sizing.drive,
             "rows": self.sizing.rows,
+            "copies": dict(self.sizing.copies),
             "inputs": list(self.inputs or self.networks.tree.inputs()),
             "output": OUTPUT,
             "columns": self.columns,
@@ -629,7 +630,7 @@ def order_cell(
     if sizing.double_height:
         halves = {1: "one half", 2: "both halves at half width"}
         placed = ", ".join(f"{NAMES[side]} in {halves[sizing.copies[side]]}" for side in SIDES)
-        notes.append(f"double height: {placed}; this arrangement is not drawn yet")
+        notes.append(f"double height: {placed}")
     for order in orders:
         order.cell = entry.name
         order.expression = entry.expression

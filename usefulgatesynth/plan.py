@@ -43,6 +43,7 @@ class Dimensions:
     rules: object
     template: dict
     bands: dict
+    end_tie: int = 0
 
     def __post_init__(self):
         rule = lambda name: nm(self.rules.value(name))
@@ -105,6 +106,10 @@ class Dimensions:
         activ_margin = max(self.high(self.activ_space), self.psd_enclosure - self.psd_overhang)
         self.margin = max(activ_margin + self.high(self.contact) + self.activ_enclosure,
                           self.high(self.m1_space) + self.high(self.contact_pad[0]))
+        # A double-height cell's NWell ties sit at its ends, and every gate keeps Gat.d to them.
+        if self.end_tie:
+            self.margin = max(self.margin, self.end_tie + self.gate_to_activ + self.high(self.gate)
+                              - min(self.before_gate, self.after_gate))
         self.margin = self.snap_up(self.margin)
 
     def low(self, width):
@@ -763,14 +768,24 @@ def count_breaks(order):
     return {side: sum(1 for entry in order["gaps"][side] if len(entry) == 2) for side in ("n", "p")}
 
 
-def make_plan(order, rules, template, bands, iterations=80):
+def make_plan(order, rules, template, bands, iterations=80, double=None):
     """Plan the first candidate order that routes, on Metal1 alone if any does; report every failure.
 
     The first METAL1_CANDIDATES candidates are tried on Metal1, each without spare
     columns and then with them. Only if none routes are the candidates with a split
-    input tried again with Metal2 joins.
+    input tried again with Metal2 joins. A double-height order (rows 2) needs the
+    double-height template; its lower half is planned on the single-row template
+    and mirrored.
     """
-    dims = Dimensions(rules, template, bands)
+    rows = order.get("rows", 1)
+    if rows == 2:
+        if double is None:
+            raise UsefulError("%s spans two rows and needs the double-height template" % order["cell"])
+        dims = Dimensions(rules, double["row"], bands, end_tie=nm(double["ties"]["end_length"]))
+    elif rows == 1:
+        dims = Dimensions(rules, template, bands)
+    else:
+        raise UsefulError("%s spans %r rows; only 1 and 2 are drawn" % (order["cell"], rows))
     candidates = []
     for candidate in [order] + list(order.get("alternatives", [])):
         candidate = dict(candidate)
@@ -798,6 +813,8 @@ def make_plan(order, rules, template, bands, iterations=80):
                 continue
             try:
                 plan = shapes(dims, candidate, routed)
+                if rows == 2:
+                    plan = double_plan(plan, candidate, double, dims, routed["width"])
             except JoinError as error:
                 tried.append("%s (%s: %s)" % (label, how, error))
                 break
@@ -805,7 +822,7 @@ def make_plan(order, rules, template, bands, iterations=80):
                 "generator": "python -m usefulgatesynth plan (usefulgatesynth/plan.py)",
                 "cell": order["cell"],
                 "width": um(routed["width"]),
-                "height": um(dims.height),
+                "height": um(dims.height * rows),
                 "rows": order["rows"],
                 "ports": [order["output"]] + list(order["inputs"]) + ["VDD", "VSS"],
                 "order_rank": index,
@@ -823,6 +840,20 @@ def make_plan(order, rules, template, bands, iterations=80):
             return plan
     raise RoutingError("%s does not route on Metal1 or with Metal2 joins; orders tried: %s"
                        % (order["cell"], "; ".join(tried)))
+
+
+def double_plan(plan, order, double, dims, width):
+    """Mirror a lower-half plan; a cell too wide for its end ties is refused."""
+    from usefulgatesynth import double as double_module
+
+    reach = nm(double["latch_up"]["LU.a"])
+    if width > 2 * reach:
+        raise JoinError("%s is %.2f um wide, so its middle lies over LU.a (%.2f um) from the end ties"
+                          % (order["cell"], um(width), um(reach)))
+    try:
+        return double_module.mirror_plan(plan, order, double, order["copies"], dims)
+    except double_module.DoubleError as error:
+        raise JoinError(str(error)) from None
 
 
 def write_plan(plan, path):

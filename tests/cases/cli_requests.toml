@@ -154,11 +154,6 @@ arguments = ["--expr", "!(A & B)", "--rows", "3", "--name", "us_bad_1"]
 words     = ["--rows must be 1 or 2, got 3"]
 
 [[case]]
-label     = "rows_two"
-arguments = ["--expr", "!(A & B)", "--rows", "2", "--name", "us_bad_1"]
-words     = ["us_bad_1 spans 2 rows", "not drawn yet"]
-
-[[case]]
 label     = "late_input_repeated"
 arguments = ["--expr", "!(A & B | C & (A | B))", "--late", "A", "--name", "us_bad_1"]
 words     = ["late input A appears 2 times"]

@@ -1,6 +1,8 @@
 # usefulgatesynth
 
-usefulgatesynth turns a Boolean expression and a drive into a finished IHP SG13G2 standard cell: one complementary CMOS stage (complex AOI and OAI gates, wide NAND and NOR gates) drawn in 3.78 um rows beside sg13g2_stdcell. The Python package derives the pull-down and pull-up networks, sizes every device for the worst conducting path, chooses a gate order with the fewest diffusion breaks, writes the schematic and routes the cell on Metal1, with a straight Metal2 wire joining the pads of a repeated input where Metal1 cannot. KLayout macros draw the GDS and write the LEF abstract.
+usefulgatesynth turns a Boolean expression and a drive into a finished IHP SG13G2 standard cell: one complementary CMOS stage (complex AOI and OAI gates, wide NAND and NOR gates) drawn in 3.78 um rows beside sg13g2_stdcell, the widest across two rows. The Python package derives the pull-down and pull-up networks, sizes every device for the worst conducting path, chooses a gate order with the fewest diffusion breaks, writes the schematic and routes the cell on Metal1, with a straight Metal2 wire joining the pads of a repeated input where Metal1 cannot. KLayout macros draw the GDS and write the LEF abstract.
+
+A double-height cell spans two rows on the site `us_DoubleSite` of `lef/us_sites.lef` (0.48 by 7.56 um), with VSS on both outer rails and VDD in the middle. Its lower half is planned as a single-row cell and mirrored about the VDD rail, so every gate column runs straight through all four bands and each network is drawn once in each half at half width. A network whose half width would fall under F x 0.30 um is drawn once, in the lower half. The NWell ties sit at the cell's ends under the middle rail, and the two halves of Y are joined by a vertical Metal2 strap that the LEF writes as part of pin Y.
 
 ## 1 Fresh machine
 
@@ -8,7 +10,7 @@ Two commands set up and exercise a fresh machine from the repository root.
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages of `requirements.txt` and this package in editable mode, and builds the default cell set (the Makefile's `CELLS`, now the single-row central cells us_oa211oi_1, us_o22ai_1 and us_a211oi_1) into `build/` |
+| `make` | installs the Python packages of `requirements.txt` and this package in editable mode, and builds the default cell set (the Makefile's `CELLS`, now the central cells us_oa211oi_1, us_o22ai_1, us_a211oi_1 and the double-height us_nand4_4) into `build/` |
 | `make check` | runs everything CI runs: the unit tests, the ordering report, the build and `signoff run signoff/usefulgatesynth.toml` |
 
 `.ci/run` installs what it uses and calls `make check`.
@@ -35,7 +37,7 @@ A single cell is built from an expression as follows.
 usefulgatesynth cell --expr '!(D | A & (B | C))' --drive 1 --name us_oa211oi_1 --inputs 'A B C D'
 ```
 
-`make` installs the package in editable mode, so the `usefulgatesynth` command runs from any folder and still finds `tech/` and `cells/` in this tree. Without that install, `python -m usefulgatesynth` works only from the repository root. The command prints the cell's width in sites, gate order, finger counts and diffusion breaks, and where each view went. A catalogue cell is built with `usefulgatesynth build us_oa211oi_1`, and a `cell` request equal to a catalogue entry takes that entry, datasheet comparison included. The rule table and template are regenerated from the kit with `make tech`.
+`make` installs the package in editable mode, so the `usefulgatesynth` command runs from any folder and still finds `tech/` and `cells/` in this tree. Without that install, `python -m usefulgatesynth` works only from the repository root. The command prints the cell's width in sites, gate order, finger counts and diffusion breaks, and where each view went. A catalogue cell is built with `usefulgatesynth build us_oa211oi_1`, and a `cell` request equal to a catalogue entry takes that entry, datasheet comparison included. The rule table and template, and the double-height template mirrored from it, are regenerated from the kit with `make tech`.
 
 The views go to `build/` below the current folder, or to the folder given by `--out`. They are written to a scratch folder inside it and moved into place only after every step has succeeded, so a failed run leaves an earlier build as it was. The scratch folder is removed on every exit.
 
@@ -49,9 +51,9 @@ The gate order search lists every order of every series group, so its time grows
 | distinct inputs | 6 |
 | series-order combinations, the product over the series groups of both networks of the factorial of their free members | 720 |
 | drive | 1 to 4 |
-| rows | 1 |
+| rows | 1 or 2 |
 
-Double-height cells (`--rows 2`) stay in the catalogue, but building one is refused because they are not drawn yet.
+A double-height cell wider than twice LU.a (40 um) is refused after the search, because the middle of its pMOS bands would lie too far from the end ties.
 
 ### 3.2 Names
 
@@ -76,7 +78,7 @@ Bad input is refused with a message and exit status 2 before anything is written
 | `--expr` | it does not parse, is not one inverted sum or product, or lies past a limit of section 3.1 |
 | `--inputs` | it is empty, names an input twice or differs from the inputs of the expression |
 | `--late` | it is empty, not an input, or an input that appears more than once |
-| `--drive`, `--rows` | the value lies outside section 3.1 (rows 2 is refused before the search) |
+| `--drive`, `--rows` | the value lies outside section 3.1 |
 | `--name` and input names | the name is malformed or reserved by section 3.2 |
 | `--out` | it is a file, lies under a file or cannot be created |
 | `--catalog` | it is missing, a folder, not UTF-8, not valid TOML, or has an entry that is garbled, reserved, past a limit or names a `nearest` cell absent from the kit |
@@ -94,7 +96,7 @@ Bad input is refused with a message and exit status 2 before anything is written
 
 ### 3.5 Pin access
 
-The build runs the QA deck `layout/qa.rb` after the LEF and writes `build/qa/CELL.json`. It places the cell in every phase against the platform's routing tracks and requires a Metal2 access point on every signal pin in each of them. It also compares the drawn diffusion breaks with the plan's. Its figures go into the datasheet. A failing pin does not stop `usefulgatesynth build`, but `make qa`, which `make` runs on every cell of `CELLS`, fails on it.
+The build runs the QA deck `layout/qa.rb` after the LEF and writes `build/qa/CELL.json`. It places the cell in every phase against the platform's routing tracks and requires a Metal2 access point on every signal pin in each of them. It also compares the drawn diffusion breaks with the plan's in every band, and fails a contact that lies under a rail anywhere but on a tie strip. Its figures go into the datasheet. A failing pin does not stop `usefulgatesynth build`, but `make qa`, which `make` runs on every cell of `CELLS`, fails on it.
 
 ## 4 Repository
 
@@ -105,8 +107,8 @@ The folders below hold the sources. Generated files name their generator in thei
 | `usefulgatesynth/` | the Python package |
 | `layout/` | KLayout Ruby macros (drawing, LEF writer) |
 | `cells/` | `catalog.toml` and the generated schematics |
-| `tech/` | generated rule table and cell template |
-| `lef/`, `verilog/`, `doc/cells/` | released views, equal to the rebuilt ones |
+| `tech/` | generated rule table, cell template and double-height template |
+| `lef/`, `verilog/`, `doc/cells/` | released views, equal to the rebuilt ones, and the site LEF `lef/us_sites.lef` |
 | `benches/` | ngspice decks |
 | `signoff/` | sign-off configuration, the locked limits copy and `pending` |
 | `doc/` | datasheets and reports |
