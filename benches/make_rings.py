@@ -355,6 +355,7 @@ class Plan:
     kit: Subject
     composed: tuple[Subject, ...]
     loaded: Subject | None
+    rows: int = 1
 
 
 COMPOSITION = re.compile(r"(?P<first>[a-z]\w*)(?:\s*\((?P<listed>[^)]*)\))?\s+into\s+"
@@ -419,7 +420,8 @@ def plan(entry, rows, gate=kit_gate):
         composed.append(subject)
 
     loaded = cell_subject(entry, "loaded", load) if load else None
-    return Plan(entry.name, (cell_subject(entry),), gate_subject(gate(entry.nearest)), tuple(composed), loaded)
+    return Plan(entry.name, (cell_subject(entry),), gate_subject(gate(entry.nearest)), tuple(composed), loaded,
+                entry.rows)
 
 
 def rings_of(subject, role, inputs=None):
@@ -599,7 +601,9 @@ def deck_text(name, subject, rings, stop, step=MAX_STEP):
              "Vhigh high 0 {vdd}"]
     for role, chosen in groups.items():
         if chosen:
-            lines += ["", f"* {'=' * 70}", f"* {ROLES[role]}", f"* {'=' * 70}"]
+            every = role != "us" or len(chosen) == len(chosen[0].subject.inputs)
+            title = ROLES[role] if every else "Cell through its slowest input"
+            lines += ["", f"* {'=' * 70}", f"* {title}", f"* {'=' * 70}"]
             for ring in chosen:
                 lines += ["", *ring_lines(ring)]
 
@@ -639,7 +643,10 @@ def deck_rings(deck, table, path=SURVEY):
                            ("loaded", (deck.loaded,) if deck.loaded else ())):
         for subject in subjects:
             rows, slowest = surveyed(table, subject, path)
-            chosen = subject.inputs if role == "us" else (slowest,)
+            # The rings of every input of a double-height cell took longer than the three
+            # single-row decks together, so its deck takes the slowest input from the survey,
+            # as it does for the kit gate.
+            chosen = subject.inputs if role == "us" and deck.rows == 1 else (slowest,)
             rings += rings_of(subject, role, chosen)
             periods += [1e3 / row.ss for row in rows if row.input in chosen]
     return rings, stop_time(periods)
@@ -658,9 +665,6 @@ def write_decks(catalogue=CATALOG, limits=LIMITS, survey=SURVEY, out=BENCHES, ga
     """Every deck is made before the first is written, so a refusal leaves the old decks as they were."""
     rows, table, texts = read_limits(limits), None, {}
     for entry in central(catalogue):
-        if entry.rows > 1:
-            print(f"{entry.name}: spans {entry.rows} rows and is not drawn yet, so no deck is written")
-            continue
         deck = plan(entry, rows, gate)
         table = read_survey(survey) if table is None else table
         rings, stop = deck_rings(deck, table, survey)
@@ -682,10 +686,7 @@ def survey_subjects(catalogue=CATALOG, limits=LIMITS, gate=kit_gate):
     rows, subjects = read_limits(limits), {}
     for entry in central(catalogue):
         deck = plan(entry, rows, gate)
-        built = list(deck.us) if entry.rows == 1 else []
-        loaded = [deck.loaded] if deck.loaded and entry.rows == 1 else []
-        chosen = [*built, deck.kit, *deck.composed, *loaded]
-        for subject in chosen:
+        for subject in [*deck.us, deck.kit, *deck.composed, *([deck.loaded] if deck.loaded else [])]:
             subjects.setdefault(subject.title, subject)
     return list(subjects.values())
 
@@ -789,10 +790,11 @@ def lef_sites(path, name, site):
 
 
 def subject_sites(entry, ring, site, kit_lef, own_lef):
-    """Width in sites of what a ring is built of: the cell, the kit gate or a composition."""
+    """Width in sites of what a ring is built of: the cell, loaded or not, the kit gate or a composition."""
     from usefulgatesynth.datasheet import kit_row, lef_macros
-    if ring.startswith("us_"):
-        return entry.name, lef_sites(own_lef, entry.name, site)
+    if ring.startswith(("us_", "loaded_")):
+        built = entry.name + (f" ({entry.rows} rows)" if entry.rows > 1 else "")
+        return built, lef_sites(own_lef, entry.name, site)
     macros = lef_macros(kit_lef)
     if ring.startswith("kit_"):
         return entry.nearest, kit_row(macros, [entry.nearest], site)["sites"]
@@ -812,13 +814,12 @@ def write_report(run_dir, run_name, catalogue=CATALOG, survey=SURVEY):
              "logs under `build/signoff/usefulgatesynth/spec/`. The limits and their status are in that "
              "run's `spec/table.md`. Energy is the supply energy per transition of a ring, printed for the "
              "cell's and the kit gate's rings only. Width is the width in sites of what the ring is built "
-             "of, from the LEF files.", ""]
+             "of, from the LEF files, and a cell that spans more than one row has its rows after its name.", ""]
     for number, corner in enumerate(("tt", "ss"), start=1):
         lines += [f"### 2.{number} {corner}", "", f"Table {number} lists the rings at {corner}.", "",
                   "| deck | ring | built of | sites | frequency (MHz) | energy (fJ) |",
                   "|---|---|---|---:|---:|---:|"]
-        # a double-height cell is not drawn yet and has no deck
-        for entry in [entry for entry in central(catalogue) if entry.rows == 1]:
+        for entry in central(catalogue):
             log = Path(run_dir) / f"ring_{entry.name}" / corner / "run.log"
             try:
                 text = log.read_text(encoding="utf-8", errors="replace")

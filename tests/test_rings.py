@@ -40,6 +40,40 @@ def command(*arguments):
     return subprocess.run([sys.executable, str(GENERATOR), *map(str, arguments)], capture_output=True, text=True, cwd=ROOT)
 
 
+# survey rows of us_nand4_4 and its comparisons, as the survey of the library wrote them
+NAND4_ROWS = [
+    "| us_nand4_4 | A | B=1 C=1 D=1 | 807.3 | 494.2 |  |",
+    "| us_nand4_4 | B | A=1 C=1 D=1 | 637.9 | 393.6 |  |",
+    "| us_nand4_4 | C | A=1 B=1 D=1 | 566.8 | 350.7 |  |",
+    "| us_nand4_4 | D | A=1 B=1 C=1 | 539.9 | 333.1 | yes |",
+    "| sg13g2_nand4_1 | A | B=1 C=1 D=1 | 680.1 | 412.4 |  |",
+    "| sg13g2_nand4_1 | B | A=1 C=1 D=1 | 637.3 | 386.8 |  |",
+    "| sg13g2_nand4_1 | C | A=1 B=1 D=1 | 609.0 | 370.2 |  |",
+    "| sg13g2_nand4_1 | D | A=1 B=1 C=1 | 595.7 | 362.2 | yes |",
+    "| sg13g2_nand4_1 into sg13g2_buf_4 (us_nand4_4) | A | B=1 C=1 D=1 | 284.4 | 175.3 |  |",
+    "| sg13g2_nand4_1 into sg13g2_buf_4 (us_nand4_4) | B | A=1 C=1 D=1 | 275.0 | 169.4 |  |",
+    "| sg13g2_nand4_1 into sg13g2_buf_4 (us_nand4_4) | C | A=1 B=1 D=1 | 268.6 | 165.5 |  |",
+    "| sg13g2_nand4_1 into sg13g2_buf_4 (us_nand4_4) | D | A=1 B=1 C=1 | 265.7 | 163.7 | yes |",
+    "| us_nand4_4 with 20fF | A | B=1 C=1 D=1 | 602.8 | 368.1 |  |",
+    "| us_nand4_4 with 20fF | B | A=1 C=1 D=1 | 500.5 | 307.2 |  |",
+    "| us_nand4_4 with 20fF | C | A=1 B=1 D=1 | 456.8 | 280.9 |  |",
+    "| us_nand4_4 with 20fF | D | A=1 B=1 C=1 | 442.0 | 271.0 | yes |",
+]
+
+
+def nand4_survey(folder):
+    """The case survey with the rows of us_nand4_4 added to its table, since the case catalogue makes its deck too."""
+    lines = SURVEY.read_text().splitlines()
+    end = lines.index(rings.HEADER) + 2
+    while end < len(lines) and lines[end].startswith("|"):
+        end += 1
+    lines[end:end] = NAND4_ROWS
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / SURVEY.name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def edited(tmp_path, source, old, new):
     text = source.read_text()
     assert old in text
@@ -252,6 +286,68 @@ def test_deck_holds_every_ring_once():
     assert f"tran 10p {round(stop * 1e9)}n 0 10p" in text
 
 
+# ----------------------------------------------------------------------
+# Double-height cell
+# ----------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def nand4_deck(tmp_path_factory):
+    """The us_nand4_4 deck as the generator writes it from the case files, run at tt on the schematics."""
+    folder = tmp_path_factory.mktemp("nand4")
+    done = command("--catalog", CATALOG, "--limits", LIMITS, "--survey", nand4_survey(folder / "case"),
+                   "--out", folder / "decks")
+    deck = folder / "decks" / "ring_us_nand4_4.sp"
+    assert done.returncode == 0 and deck.exists(), done.stdout + done.stderr
+    text = deck.read_text()
+    figures = run_deck(folder / "run", text, [schematic(folder, "us_nand4_4"), KIT_SPICE])
+    return folder / "decks", text, figures
+
+
+def test_double_height_cell_gets_a_deck(nand4_deck):
+    decks, text, _ = nand4_deck
+    assert sorted(path.name for path in decks.iterdir()) == ["ring_us_nand4_4.sp", "ring_us_oa211oi_1.sp"]
+
+    # the cell through its slowest input alone, unlike a single-row cell
+    rings_in = re.findall(r"(?m)^\.ic v\((\w+)_0\)=0$", text)
+    assert rings_in == ["us_d", "kit_d", "nand4_buf_d", "loaded_d"]
+    assert "* Cell through its slowest input\n" in text and "through each input" not in text
+    assert len(re.findall(r"(?m)^X\w+ .* us_nand4_4$", text)) == 22
+    assert len(re.findall(r"(?m)^Cloaded_d_\d+ +\S+ +0 20f$", text)) == 11
+
+    # transient set by the loaded composition, the slowest ring at ss
+    assert "tran 10p 33n 0 10p" in text
+
+
+def test_double_height_deck_measures_its_three_figures(nand4_deck):
+    _, _, figures = nand4_deck
+    for name in ("us_mhz", "ratio", "composed_ratio"):
+        assert name in figures and 0 < figures[name] < 1e4, name
+    assert figures["us_mhz"] == figures["us_d_mhz"]
+    assert figures["ratio"] == pytest.approx(figures["us_mhz"] / figures["kit_d_mhz"], rel=1e-6)
+    assert figures["composed_ratio"] == pytest.approx(figures["loaded_d_mhz"] / figures["nand4_buf_d_mhz"], rel=1e-6)
+    assert figures["loaded_d_mhz"] < figures["us_d_mhz"]
+
+
+@pytest.mark.parametrize("marked", ["D", "B"])
+def test_double_height_deck_takes_the_marked_input(tmp_path, marked):
+    survey = nand4_survey(tmp_path)
+    text = survey.read_text()
+    for name in "BD":
+        row = next(line for line in NAND4_ROWS if line.startswith(f"| us_nand4_4 | {name} |"))
+        text = text.replace(row, f"{row.rsplit('|', 2)[0]}| {'yes' if name == marked else ''} |")
+    survey.write_text(text)
+    deck = rings.plan(entry("us_nand4_4"), rings.read_limits(LIMITS))
+    chosen, _ = rings.deck_rings(deck, rings.read_survey(survey), survey)
+    assert [ring.name for ring in chosen if ring.role == "us"] == [f"us_{marked.lower()}"]
+
+
+def test_survey_covers_a_double_height_cell_and_its_loaded_ring():
+    titles = [subject.title for subject in rings.survey_subjects(CATALOG, LIMITS)]
+    assert titles == ["us_oa211oi_1", "sg13g2_a21oi_1", "sg13g2_or2_1 into sg13g2_a21oi_1 (us_oa211oi_1)",
+                      "sg13g2_o21ai_1 into sg13g2_nor2b_1 (us_oa211oi_1)", "us_nand4_4", "sg13g2_nand4_1",
+                      "sg13g2_nand4_1 into sg13g2_buf_4 (us_nand4_4)", "us_nand4_4 with 20fF"]
+
+
 # ======================================================================
 # Refusals of the generator
 # ======================================================================
@@ -311,7 +407,7 @@ def test_missing_limits_file_is_refused(tmp_path):
     ("| ring | input |", "| rings | input |", "no survey table"),
 ])
 def test_survey_table_is_read_or_refused(tmp_path, old, new, words):
-    survey = edited(tmp_path, SURVEY, old, new)
+    survey = edited(tmp_path, nand4_survey(tmp_path / "case"), old, new)
     done = command("--catalog", CATALOG, "--limits", LIMITS, "--survey", survey, "--out", tmp_path / "decks")
     if not words:
         assert done.returncode == 0, done.stderr
@@ -326,11 +422,11 @@ def test_missing_survey_is_refused(tmp_path):
     assert done.returncode == 2 and "make rings-survey" in done.stderr
 
 
-def test_double_height_cell_gets_no_deck(tmp_path):
+def test_double_height_cell_without_survey_rows_is_refused(tmp_path):
     done = command("--catalog", CATALOG, "--limits", LIMITS, "--survey", SURVEY, "--out", tmp_path)
-    assert done.returncode == 0, done.stderr
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["ring_us_oa211oi_1.sp"]
-    assert "us_nand4_4: spans 2 rows" in done.stdout
+    assert done.returncode == 2
+    assert "no survey row for us_nand4_4 through A" in done.stderr and "Traceback" not in done.stderr
+    assert not list(tmp_path.iterdir())
 
 
 @pytest.mark.parametrize("text", ["!((A1*A2)+B1", "!(A1 A2) +", "A1 % B1", ""])
@@ -469,6 +565,18 @@ def test_report_names_what_each_ring_is_built_of():
         "sg13g2_o21ai_1 + sg13g2_nor2b_1", 10)
     with pytest.raises(UsefulError, match="neither the cell"):
         rings.subject_sites(cell, "nand2_x", 0.48, kit_lef, own)
+
+
+def test_report_names_a_double_height_cell_and_its_loaded_ring(tmp_path):
+    from usefulgatesynth import names
+    cell, kit_lef = entry("us_nand4_4"), names.kit_lef()
+    own = ROOT / "lef" / "us_nand4_4.lef"
+    assert rings.subject_sites(cell, "us_d", 0.48, kit_lef, own) == ("us_nand4_4 (2 rows)", 34)
+    assert rings.subject_sites(cell, "loaded_d", 0.48, kit_lef, own) == ("us_nand4_4 (2 rows)", 34)
+    assert rings.subject_sites(cell, "kit_d", 0.48, kit_lef, own) == ("sg13g2_nand4_1", 6)
+    assert rings.subject_sites(cell, "nand4_buf_d", 0.48, kit_lef, own) == ("sg13g2_nand4_1 + sg13g2_buf_4", 14)
+    with pytest.raises(UsefulError, match="does not exist"):
+        rings.subject_sites(cell, "loaded_d", 0.48, kit_lef, tmp_path / "absent.lef")
 
 
 def test_report_without_a_deck_log_fails(tmp_path):

@@ -1,8 +1,8 @@
 # ----------------------------------------------------------------------
 # rings_catalog.toml  Central cells for the ring deck generator
 # ----------------------------------------------------------------------
-# us_nand4_4 spans two rows, so no deck is written for it. us_a32oi_1
-# is not central and names no composition.
+# us_nand4_4 spans two rows, so its deck runs the cell through its
+# slowest input only. us_a32oi_1 is not central and names no composition.
 
 [[cell]]
 name       = "us_oa211oi_1"

@@ -1,6 +1,6 @@
 # Ring oscillators
 
-Every built central cell has a deck `benches/ring_CELL.sp`, written by `benches/make_rings.py` from `cells/catalog.toml`, the about texts of `signoff/usefulgatesynth.limits.toml` and the survey table of section 1.3. A deck holds an 11-stage ring of the cell through each of its inputs, a ring of the catalogue's nearest kit gate through that gate's slowest input, and a ring of each kit composition that the lock names through the composition's slowest input. `signoff` runs the decks at tt and ss on the extracted netlists, kit gates included. us_nand4_4 spans two rows and is not drawn yet, so it has no deck.
+Every built central cell has a deck `benches/ring_CELL.sp`, written by `benches/make_rings.py` from `cells/catalog.toml`, the about texts of `signoff/usefulgatesynth.limits.toml` and the survey table of section 1.3. A deck holds an 11-stage ring of the cell through each of its inputs, a ring of the catalogue's nearest kit gate through that gate's slowest input, and a ring of each kit composition that the lock names through the composition's slowest input. The deck of the double-height us_nand4_4 runs the cell through its slowest input only, because its rings through all four inputs took longer than the three single-row decks together and gave the same figures. `signoff` runs the decks at tt and ss on the extracted netlists, kit gates included.
 
 The rows of the specification stood as below in `signoff run signoff/usefulgatesynth.toml` of the `.ci/run` of commit ce82bc6 on a clean clone, worst corner ss. Every binding row of a built cell was met. The cells beat the kit compositions by 1.29 to 1.80 times, but us_oa211oi_1 and us_a211oi_1 reach only 0.71 and 0.73 of the nearest kit gate, sg13g2_a21oi_1, a stretch row. They also spend about 2.9 times its supply energy per transition (section 2).
 
@@ -46,7 +46,7 @@ A composition is wired as its about text in the lock reads. The first gate takes
 
 ### 1.3 Results
 
-`make rings-survey` runs a deck for each ring subject with a ring through every input, by `signoff sim` at tt and ss on the extracted netlists, with a 40 ns transient. It writes the table below and then the decks again. The slowest input is the one whose ring is least at ss. In this run tt gives the same input for every subject. us_nand4_4 is not built, so only its kit gate and composition were run.
+`make rings-survey` runs a deck for each ring subject with a ring through every input, by `signoff sim` at tt and ss on the extracted netlists, with a 40 ns transient. It writes the table below and then the decks again. The slowest input is the one whose ring is least at ss. In this run tt gives the same input for every subject. The rows of us_nand4_4, unloaded and with 20 fF on every stage, were added by the same survey once the cell was drawn, and the rows of its kit gate and composition came out unchanged.
 
 | ring | input | side inputs | tt (MHz) | ss (MHz) | slowest |
 |---|---|---|---|---|---|
@@ -88,6 +88,10 @@ A composition is wired as its about text in the lock reads. The first gate takes
 | sg13g2_a21oi_1 into sg13g2_nor2b_1 (us_a211oi_1) | A2 | A1=1 B1=0 C1=0 | 337.9 | 209.8 | yes |
 | sg13g2_a21oi_1 into sg13g2_nor2b_1 (us_a211oi_1) | B1 | A1=0 A2=0 C1=0 | 423.4 | 263.9 |  |
 | sg13g2_a21oi_1 into sg13g2_nor2b_1 (us_a211oi_1) | C1 | A1=0 A2=0 B1=0 | 1096.1 | 685.4 |  |
+| us_nand4_4 | A | B=1 C=1 D=1 | 807.3 | 494.2 |  |
+| us_nand4_4 | B | A=1 C=1 D=1 | 637.9 | 393.6 |  |
+| us_nand4_4 | C | A=1 B=1 D=1 | 566.8 | 350.7 |  |
+| us_nand4_4 | D | A=1 B=1 C=1 | 539.9 | 333.1 | yes |
 | sg13g2_nand4_1 | A | B=1 C=1 D=1 | 680.1 | 412.4 |  |
 | sg13g2_nand4_1 | B | A=1 C=1 D=1 | 637.3 | 386.8 |  |
 | sg13g2_nand4_1 | C | A=1 B=1 D=1 | 609.0 | 370.2 |  |
@@ -96,6 +100,10 @@ A composition is wired as its about text in the lock reads. The first gate takes
 | sg13g2_nand4_1 into sg13g2_buf_4 (us_nand4_4) | B | A=1 C=1 D=1 | 275.0 | 169.4 |  |
 | sg13g2_nand4_1 into sg13g2_buf_4 (us_nand4_4) | C | A=1 B=1 D=1 | 268.6 | 165.5 |  |
 | sg13g2_nand4_1 into sg13g2_buf_4 (us_nand4_4) | D | A=1 B=1 C=1 | 265.7 | 163.7 | yes |
+| us_nand4_4 with 20fF | A | B=1 C=1 D=1 | 602.8 | 368.1 |  |
+| us_nand4_4 with 20fF | B | A=1 C=1 D=1 | 500.5 | 307.2 |  |
+| us_nand4_4 with 20fF | C | A=1 B=1 D=1 | 456.8 | 280.9 |  |
+| us_nand4_4 with 20fF | D | A=1 B=1 C=1 | 442.0 | 271.0 | yes |
 
 ### 1.4 Why the slowest input is the slowest
 
