@@ -9,10 +9,13 @@ TEMPLATE:= tech/sg13g2_template.json
 DOUBLE  := tech/sg13g2_template_double.json
 SOURCES := $(wildcard usefulgatesynth/*.py usefulgatesynth/templates/*.j2 layout/*.rb) cells/catalog.toml
 
-.PHONY: all install cells test signoff cases check views tech clean ordering-report qa
+LIBS    := build/lib/us_gates_typ_1p20V_25C.lib build/lib/us_gates_slow_1p08V_125C.lib
+JOBS    ?= $(shell nproc)
+
+.PHONY: all install cells test signoff cases check views tech clean ordering-report qa extract lib
 .DELETE_ON_ERROR:
 
-all: install cells qa
+all: install cells qa lib
 
 install: build/.installed
 
@@ -45,7 +48,7 @@ build/lef/us_sites.lef: $(DOUBLE) usefulgatesynth/double.py build/.installed
 	$(PYTHON) -m usefulgatesynth site-lef --template $(DOUBLE) --out $@
 
 # copy the rebuilt views over the committed ones
-views: cells
+views: cells lib
 	for cell in $(CELLS); do \
 	  cp build/cdl/$$cell.cdl cells/; \
 	  cp build/lef/$$cell.lef lef/; \
@@ -53,6 +56,7 @@ views: cells
 	  cp build/doc/cells/$$cell.md doc/cells/; \
 	done
 	cp build/lef/us_sites.lef lef/
+	mkdir -p lib && cp $(LIBS) lib/
 
 # ======================================================================
 # Pin access and diffusion-break QA
@@ -72,13 +76,32 @@ qa: cells
 	done
 
 # ======================================================================
+# Extraction and characterisation
+# ======================================================================
+
+# signoff extract writes the netlists that the characteriser and signoff's
+# own checks simulate.
+extract: build/extracted/.done
+
+build/extracted/.done: $(CELLS:%=build/gds/%.gds) $(CONFIG)
+	signoff extract $(CONFIG) $(CELLS)
+	touch $@
+
+# Liberty at tt and ss, and the Verilog and datasheets that read it
+lib: build/lib/.done
+
+build/lib/.done: build/extracted/.done signoff/usefulgatesynth.limits.toml signoff/pending
+	$(PYTHON) -m usefulgatesynth characterise --cells $(CELLS) --jobs $(JOBS)
+	touch $@
+
+# ======================================================================
 # Tests and sign-off
 # ======================================================================
 
 test: build/.installed
 	$(PYTHON) -m pytest -q
 
-signoff: cells
+signoff: cells lib
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	signoff run $(CONFIG) | tee build/signoff.out
@@ -98,7 +121,21 @@ cases: build/.installed
 ordering-report: build/.installed
 	$(PYTHON) -m usefulgatesynth ordering-report
 
-check: all test ordering-report signoff cases
+# Each stage runs on its own, so its time can be printed. The ring benches
+# run inside signoff, and their time is that of its spec check.
+STAGES := install cells qa extract lib test ordering-report signoff cases
+
+check:
+	@mkdir -p build && : > build/stages.txt
+	@for stage in $(STAGES); do \
+	  start=$$(date +%s); \
+	  $(MAKE) --no-print-directory $$stage || exit 1; \
+	  echo "$$stage $$(( $$(date +%s) - start ))" >> build/stages.txt; \
+	done
+	@echo "== stage times (s)"
+	@cat build/stages.txt
+	@$(PYTHON) -c 'import json; checks = json.load(open("build/signoff/usefulgatesynth/report.json"))["checks"]; \
+	  [print("signoff %s %.0f" % (name, check.get("seconds", 0))) for name, check in checks.items()]'
 
 clean:
 	rm -rf build
@@ -126,3 +163,17 @@ rings-survey: cells
 elmore-report: cells
 	signoff extract $(CONFIG) $(CELLS) sg13g2_inv_1
 	$(PYTHON) -m usefulgatesynth.calibrate --corners tt ss --cells $(CELLS)
+
+# ======================================================================
+# Extraction mode, outside CI
+# ======================================================================
+
+# Delays with and without wire resistance at one table point of every cell,
+# into build/char/extraction/CORNER/report.md. Status 3 means that the
+# difference reaches 2%, so the library must extract with "rc".
+.PHONY: extraction-report
+extraction-report: cells
+	for corner in tt ss; do \
+	  $(PYTHON) -m usefulgatesynth.extraction_mode --cells $(CELLS) --corner $$corner --jobs $(JOBS); \
+	  status=$$?; [ $$status = 0 ] || [ $$status = 3 ] || exit $$status; \
+	done

@@ -44,13 +44,13 @@ The table lists the nine findings R1 to R9.
    * - R5
      - Tabulating every sensitising side state needs 608 runs, about 70 minutes for the central cells on 2 cores.
      - blocks the mission
-     - Side states are screened at the table's two extreme points, and one table row is one run.
-     - Not built yet (``brief:characteriser``, ``brief:ci_budget``).
+     - Side states are screened at the table's two extreme points, and one table row is one run, holding seven copies for every sensitising state of the input.
+     - ``usefulgatesynth/characterise.py`` makes 248 runs for the four central cells at both corners (224 table rows, 16 screening and 8 leakage runs). ``make check`` prints each stage's time, and ``doc/characterisation.md`` gives the measured time and the 2-core projection, which is over the stage's share (``brief:ci_budget``).
    * - R6
      - One 50 ps time step for 49 copies put cell_fall 4.8% low.
      - costs a release
-     - The time step is a tenth of each row's input transition.
-     - Not built yet (``brief:characteriser``).
+     - The time step is a tenth of each row's input transition, at most 50 ps, with the integration options of signoff's own decks (section 8, H1).
+     - ``tests/test_characterise.py::test_fastest_row_point_matches_a_single_copy_at_1_ps`` (within 1%) and ``test_slow_rows_at_1_ff_match_single_copies_at_1_ps`` (rows 0, 5 and 6 at ss, within 1%), and signoff arcs on every built cell at tt and ss.
    * - R7
      - A pin-access check on x offsets alone ignores the eight Metal1 track phases of a 3.78 um row.
      - blocks the mission
@@ -60,7 +60,7 @@ The table lists the nine findings R1 to R9.
      - One failed measure held back the Liberty of every cell and the block.
      - costs a release
      - Liberty is written for the cells that characterised, and the failed cell is listed as pending.
-     - Not built yet (``brief:characteriser``).
+     - ``tests/test_characterise.py::test_broken_netlist_leaves_only_that_cell_out`` (a copy of a netlist with a model renamed leaves that cell out with its deck and log named, the other cell complete, and exit 1 until both its liberty and arcs rows are listed) and ``tests/test_liberty.py`` (a library written with one cell missing, in both orders).
    * - R9
      - A series order fixed before the gate order put C1 of us_o221ai_1 at the output, which forces a break.
      - degrades a figure
@@ -88,9 +88,9 @@ A second reading of the plan raised the four cases below. The two that concern c
      - Built in us_nand4_4 (7 and 8 pMOS fingers of 0.30 to 0.32 um in each half). ``tests/test_double.py`` checks the schematic's two copies on their own internal nets, the strap in the LEF and a GDS copy with one contact moved under a rail, which the QA deck fails. signoff lvs, drc and lef pass on the cell.
    * - 2
      - Internal power taken as supply energy less C V^2 on both output edges gives -432.8 fJ on the falling edge of us_oa211oi_1 with 300 fF, and a power tool then loses the load's power.
-     - holds, not built yet
+     - fixed
      - The load's C V^2 of the corner's supply is taken off the rising-output arc only. At 300 fF a falling arc's internal energy must lie within 0.05 C V^2 of zero and a rising arc's between -0.05 and 0.5 C V^2, and one cycle measured over its own window must equal rise plus fall internal energy plus C V^2 (443.35 fJ in the run of ``benches/case_falling_energy.sp``).
-     - ``brief:internal_power`` until the characteriser is built.
+     - ``tests/test_characterise.py::test_internal_energy_at_300_ff`` checks both bounds and the cycle (a deck of its own) on us_o22ai_1 at 300 fF, and ``test_power_check_limits`` the bounds just inside and outside. The fault ``energy_on_falling_edge`` (the subtraction on the falling edge) fails that test in ``signoff run``. signoff arcs compares every pin's rise plus fall energy with its own simulation.
    * - 3
      - The LEF carried no antenna data, so a router could not protect the new cells' gates on a long net.
      - fixed
@@ -135,7 +135,7 @@ The design changes above (the double-height pMOS, the energy rule, the side-stat
      - The cycle test of case 2 is an identity and passes with the subtraction on the wrong edge or split evenly.
      - degrades a figure
      - Per-edge bounds on the internal energy and a cycle measured over its own window (section 2, case 2).
-     - ``brief:internal_power``.
+     - The tests of section 2, case 2.
    * - 5
      - Halving the pMOS of us_nand6_1 gives 0.187 um fingers, floored to 0.30 um, 61% over its sized width, and us_nor4_4's nMOS copies fare the same.
      - degrades a figure
@@ -373,3 +373,70 @@ us_nand4_4 is drawn as the lower-half single-row plan mirrored about the middle 
      - ``tests/test_double_abutment.py::test_pulled_neighbour_is_flagged`` (5 nm and 145 nm).
 
 R12 (LU.a and LU.b) is met as follows. The kit's main deck checks LU.b, and LU.a is checked only by the maximal deck, which ``run_drc.py`` runs with ``$latchUpRules`` set. The LU.a probe of ``tests/test_rules.py`` runs that way, and ``tests/test_double_abutment.py`` requires both decks to finish clean on us_nand4_4 in all four orientations among single-row cells. us_nand4_4 is 16.32 um wide, so no pMOS lies more than 8.16 um from an end tie, and a double-height candidate wider than twice LU.a (40 um) is refused. The substrate ties of a double-height cell run the full width under both outer rails, as in the single-row cells, so LU.b holds as it does there.
+
+8 Findings of the characteriser
+-------------------------------
+
+The characteriser was written to a design that one reviewer, who had only the plan, the design and the issue, worked through with real decks on the extracted cells. The tests and the first sign-off run of the Liberty found the rest. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - H1
+     - With ngspice's default options and a step of a tenth of the input transition, us_o22ai_1 pin A1 at ss and 1 fF gave fall_transition 214.0 ps against 182.8 ps of one copy at a 1 ps step on row 5, and cell_fall 6.1% low on row 6. Rows 3 to 6 had 5, 5, 12 and 23 of 84 entries outside 5%.
+     - blocks the mission
+     - Every deck carries the integration options of signoff's own decks (``klu method=gear reltol=1e-3 chgtol=1e-16``) with trtol 0.15, and the step is a tenth of the input transition, at most 50 ps. Rows 0, 5 and 6 then lie within 0.5% of the 1 ps reference.
+     - ``tests/test_characterise.py::test_slow_rows_at_1_ff_match_single_copies_at_1_ps`` and ``test_edge_deck_carries_signoffs_options``.
+   * - H2
+     - The review projected about 63 CPU-minutes for the four cells, against a share of 9 minutes on 2 cores.
+     - blocks a release
+     - Open. The characterisation is over its share, and its measured time stands in ``doc/characterisation.md`` and in ``brief:ci_budget``.
+     - The stage times that ``make check`` prints.
+   * - H3
+     - The default group took the transition of the slowest-delay state. On us_o22ai_1 A1 at ss, point (0, 0), the slowest rise (B1 B2 = 11, 82.3 ps) has a 63.7 ps transition, while B1 B2 = 01 rises in 77.8 ps with 80.3 ps, so setup analysis would see a slew 21% short.
+     - costs a release
+     - The default group holds the greatest delay and, apart, the greatest transition over the states at every point, and the result names the state of each.
+     - ``tests/test_characterise.py::test_default_transition_is_the_greatest_over_the_states`` (both orders) and ``tests/test_liberty.py`` (a default transition that is not the greatest is refused).
+   * - H4
+     - A cell left out of the Liberty also fails signoff's arcs check, which a liberty row alone does not cover, and a row left behind once the cell characterises fails signoff too.
+     - costs a release
+     - A failed cell gets a liberty row and an arcs row, the exit status is 0 only when both are listed, and a cell row under which nothing fails is warned about.
+     - ``tests/test_characterise.py::test_broken_netlist_leaves_only_that_cell_out``, ``test_failed_cell_gets_a_row_for_each_check`` and ``test_stale_rows_name_only_rows_without_a_failure``.
+   * - H5
+     - The supply current at the end of an energy window rings (+61.1 and -33.5 nW on successive points against 0.45 nW at DC on us_o22ai_1 at ss), so leakage read there moved a 1.21 fJ falling energy by 23%.
+     - minor
+     - The leakage taken off a window is the DC leakage of the input state held through it.
+     - ``tests/test_characterise.py::test_held_leakage_is_that_of_the_state_after_the_edge``.
+   * - H6
+     - The window of the screening runs had no rule of its own.
+     - minor
+     - A screening run whose output has not settled runs again with twice the window, at most three times, and then fails the cell.
+     - ``tests/test_characterise.py::test_short_screening_window_is_doubled_then_refused``.
+   * - H7
+     - Wall times written into the result file made the files of a 1-worker and a 2-worker run differ.
+     - minor
+     - Times go to ``time.json`` beside each ``result.json``.
+     - ``tests/test_characterise.py::test_result_does_not_depend_on_the_worker_count`` compares the files byte for byte.
+   * - H8
+     - The pin capacitance, integrated over the input ramp alone, lost the Miller charge (4.18 fF instead of 5.45 fF for A1 at 300 fF).
+     - minor
+     - The input charge is integrated over the whole edge window.
+     - ``tests/test_characterise.py::test_pin_capacitance_does_not_depend_on_the_load`` and ``test_pin_capacitance_against_the_gate_area``.
+   * - H9
+     - The falling internal energy of one state grows by 2.9 to 4.1% each time its window is doubled, because the supply current decays slowly (as about 1/t) towards its DC leakage: 11.7 nA at 10.7 ns and 6.7 nA at 21 ns at ss.
+     - minor
+     - Open. The energies of a row hold the charge of that row's window, which is the same for every load of the row.
+     - ``tests/test_characterise.py::test_falling_energy_does_not_depend_on_the_window``, a listed miss.
+   * - H10
+     - The first Liberty counted the supply alone in leakage, while signoff's check takes every source. With all inputs high, us_oa211oi_1 at tt gave 49.95 pW against 200.2 pW in signoff's run, the rest being the inputs' gate leakage.
+     - minor
+     - The leakage deck sums the power of every source of a copy.
+     - ``tests/test_characterise.py::test_leakage_counts_the_power_of_every_source`` and signoff arcs.
+
+R10 (the budget with the side-state groups) is met as follows. Every sensitising state of an input is tabulated in the runs of its rows, seven copies a state, so the groups of the faster states (section 2, case 4) need no more runs. ``doc/characterisation.md`` counts the tabulated states and the screening runs and draws the 2-core projection from the measured times.

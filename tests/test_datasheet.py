@@ -2,10 +2,13 @@
 # test_datasheet.py  Kit comparison rows of the cell datasheet
 # ----------------------------------------------------------------------
 import copy
+import json
+from pathlib import Path
 
 import pytest
 
-from usefulgatesynth.datasheet import kit_row, qa_rows
+from usefulgatesynth import liberty, names
+from usefulgatesynth.datasheet import kit_row, qa_rows, render
 from usefulgatesynth.errors import UsefulError
 
 SITE = 0.48
@@ -91,3 +94,99 @@ def test_qa_report_without_pins_fails():
     report["pins"] = {}
     with pytest.raises(UsefulError, match="lists no pins"):
         qa_rows(report)
+
+
+# ----------------------------------------------------------------------
+# Timing and power section
+# ----------------------------------------------------------------------
+
+FIXTURE = Path(__file__).parent / "fixtures" / "char_result_a21oi.json"
+CELL = "t_a21oi_1"
+ORDER = {
+    "cell": CELL, "rows": 1, "drive": 1, "expression": "!(A & B | C)", "output": "Y",
+    "leaves": {name: {"fingers": 1, "n": {"width": 0.74}, "p": {"width": 1.12}} for name in "ABC"},
+}
+PLAN = {"columns": ["A", "B", "C"], "breaks": {"n": 0, "p": 0}, "metal2": []}
+
+
+@pytest.fixture
+def views(tmp_path):
+    """LEF and typical Liberty of the fixture cell."""
+    lef = tmp_path / "t_a21oi_1.lef"
+    pins = "".join(f"  PIN {name}\n    DIRECTION INPUT ;\n    ANTENNAGATEAREA 0.2442 ;\n  END {name}\n" for name in "ABC")
+    lef.write_text(f"VERSION 5.7 ;\nMACRO {CELL}\n  SIZE 2.88 BY 3.78 ;\n  PIN Y\n    DIRECTION OUTPUT ;\n"
+                   f"  END Y\n{pins}END {CELL}\nEND LIBRARY\n")
+    result = json.loads(FIXTURE.read_text())
+    result["kit_liberty"] = str(liberty.kit_liberty("tt"))
+    library = tmp_path / "us_gates_typ_1p20V_25C.lib"
+    library.write_text(liberty.render_library("tt", [result], liberty.kit_liberty("tt"), [lef]))
+    return lef, library, result
+
+
+def sheet(lef, timing=None):
+    return render(ORDER, PLAN, lef, names.kit_lef(), "sg13g2_a21oi_1", SITE, (), QA, timing)
+
+
+def table_rows(text):
+    section = text.split("## 5 Timing and power", 1)[1]
+    rows = [line.split("|")[1:-1] for line in section.splitlines() if line.startswith("| ") and "---" not in line]
+    return {(row[0].strip(), row[1].strip()): [cell.strip() for cell in row[2:]] for row in rows[1:]}
+
+
+def test_section_lists_the_cell_and_the_kit_gate(views):
+    lef, library, result = views
+    timing = liberty.datasheet_timing(library, CELL, liberty.kit_liberty("tt"), "sg13g2_a21oi_1")
+    text = sheet(lef, timing)
+    assert "us_gates_typ_1p20V_25C.lib" in text and "sg13g2_stdcell_typ_1p20V_25C.lib" in text
+    assert "0.0186 ns" in text and "0.0234 pF" in text
+    rows = table_rows(text)
+    assert sorted(rows) == sorted([(CELL, pin) for pin in "ABC"] + [("sg13g2_a21oi_1", pin) for pin in ("A1", "A2", "B1")])
+
+    # own cell from the default groups at row 0, column 1
+    for arc in result["arcs"]:
+        default, power = arc["default"], arc["internal_power"]
+        expected = ["%.1f" % (default[key][0][1] * 1000) for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+        expected.append("%.2f" % ((power["rise_power"][0][1] + power["fall_power"][0][1]) * 1000))
+        expected.append("%.2f" % (result["pins"][arc["pin"]]["capacitance"] * 1000))
+        assert rows[(CELL, arc["pin"])] == expected
+
+    # sg13g2_a21oi_1, related pin A1, read by hand from the kit's typical Liberty: cell_rise row
+    # "0.0469064, 0.178705, ..." at index_1 0.0186, and capacitance 0.00301392
+    assert rows[("sg13g2_a21oi_1", "A1")][0] == "178.7"
+    assert rows[("sg13g2_a21oi_1", "A1")][1] == "134.3"
+    assert rows[("sg13g2_a21oi_1", "A1")][5] == "3.01"
+
+
+def test_kit_gate_uses_its_group_without_when(views):
+    _, library, _ = views
+    timing = liberty.datasheet_timing(library, CELL, liberty.kit_liberty("tt"), "sg13g2_a21oi_1")
+    kit = {row["pin"]: row for row in timing["rows"] if row["cell"] == "sg13g2_a21oi_1"}
+    # B1 also has groups with when; the one without gives cell_fall 0.0743898 at this point
+    assert kit["B1"]["cell_fall"] == 0.0743898
+
+
+def test_kit_gate_on_another_load_grid_is_refused(views):
+    _, library, _ = views
+    # the drive-2 gate's index_2 is 0.001, 0.0468, ..., so 0.0234 pF is not on its grid
+    with pytest.raises(UsefulError, match=r"index_2\[1\] is not 0.0234 pF"):
+        liberty.datasheet_timing(library, CELL, liberty.kit_liberty("tt"), "sg13g2_a21oi_2")
+
+
+def test_missing_library_is_refused(views, tmp_path):
+    with pytest.raises(UsefulError, match="does not exist"):
+        liberty.datasheet_timing(tmp_path / "nokit.lib", CELL, liberty.kit_liberty("tt"), "sg13g2_a21oi_1")
+
+
+def test_cell_missing_from_the_library_is_refused(views):
+    _, library, _ = views
+    with pytest.raises(UsefulError, match="has no cell t_other_1"):
+        liberty.datasheet_timing(library, "t_other_1", liberty.kit_liberty("tt"), "sg13g2_a21oi_1")
+
+
+def test_without_timing_the_section_is_absent(views):
+    lef, library, _ = views
+    plain = sheet(lef)
+    assert "## 5" not in plain and "Timing and power" not in plain
+    assert plain.endswith("Every pin has a Metal2 access point in every phase.\n")
+    timed = sheet(lef, liberty.datasheet_timing(library, CELL, liberty.kit_liberty("tt"), "sg13g2_a21oi_1"))
+    assert timed.startswith(plain + "\n## 5 Timing and power\n")

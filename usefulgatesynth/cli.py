@@ -273,6 +273,26 @@ def build_cell(entry, out):
     return order, cell_plan, placed
 
 
+def timed_datasheet(entry, out, library):
+    """The datasheet of a built cell again, with the timing section read from a typical Liberty."""
+    from usefulgatesynth import liberty
+
+    out = Path(out)
+    views = {key: out / VIEWS[key].format(entry.name) for key in ("order", "plan", "lef", "qa", "datasheet")}
+    try:
+        order = json.loads(views["order"].read_text(encoding="utf-8"))
+        cell_plan = json.loads(views["plan"].read_text(encoding="utf-8"))
+    except (OSError, ValueError) as error:
+        raise UsefulError("cannot read the build of %s under %s: %s" % (entry.name, out, error)) from None
+    template = tech.load_template(str(TEMPLATE))
+    kit_lef = names.kit_lef(template)
+    timing = liberty.datasheet_timing(library, entry.name, liberty.kit_liberty("tt"), entry.nearest)
+    text = datasheet.render(order, cell_plan, views["lef"], kit_lef, entry.nearest, template["site"]["width"],
+                            entry.composed, read_qa(views["qa"]), timing)
+    write_text(views["datasheet"], text)
+    return views["datasheet"]
+
+
 def summary(order, cell_plan):
     sites = round(cell_plan["width"] / tech.load_template(str(TEMPLATE))["site"]["width"])
     fingers = " ".join("%s:%d" % (leaf, order["leaves"][leaf]["fingers"]) for leaf in
@@ -309,7 +329,7 @@ def command_build(arguments):
 
 # commands with parsers of their own
 MODULES = {"rules": "rules", "template": "template", "double-template": "double",
-           "ordering-report": "report"}
+           "ordering-report": "report", "characterise": "characterise"}
 
 
 def make_parser():
@@ -321,6 +341,8 @@ def make_parser():
     commands.add_parser("double-template", help="mirror the template into the double-height one",
                         add_help=False)
     commands.add_parser("site-lef", help="write the LEF of the double-height site", add_help=False)
+    commands.add_parser("characterise", help="characterise built cells into Liberty, Verilog and datasheets",
+                        add_help=False)
     commands.add_parser("ordering-report", help="compare the gate order with the exhaustive search",
                         add_help=False)
 

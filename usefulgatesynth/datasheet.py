@@ -87,7 +87,7 @@ def qa_rows(qa):
     return pins, summary
 
 
-def render(order, plan, lef_path, kit_lef, nearest, site, composed=(), qa=None):
+def render(order, plan, lef_path, kit_lef, nearest, site, composed=(), qa=None, timing=None):
     macros = lef_macros(lef_path)
     if order["cell"] not in macros or "size" not in macros[order["cell"]]:
         raise UsefulError("%s has no MACRO %s with a SIZE" % (lef_path, order["cell"]))
@@ -123,4 +123,5 @@ def render(order, plan, lef_path, kit_lef, nearest, site, composed=(), qa=None):
         compositions=compositions, pins=pins, qa=summary,
         groups=groups, breaks=plan["breaks"], copies=order.get("copies", {"n": 1, "p": 1}),
         strap=sum(1 for wire in plan.get("metal2", []) if wire["net"] == order["output"]),
-        joins=sum(1 for wire in plan.get("metal2", []) if wire["net"] != order["output"]))
+        joins=sum(1 for wire in plan.get("metal2", []) if wire["net"] != order["output"]),
+        timing=timing)

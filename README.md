@@ -10,8 +10,8 @@ Two commands set up and exercise a fresh machine from the repository root.
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python packages of `requirements.txt` and this package in editable mode, and builds the default cell set (the Makefile's `CELLS`, now the central cells us_oa211oi_1, us_o22ai_1, us_a211oi_1 and the double-height us_nand4_4) into `build/` |
-| `make check` | runs everything CI runs: the unit tests, the ordering report, the build and `signoff run signoff/usefulgatesynth.toml` |
+| `make` | installs the Python packages of `requirements.txt` and this package in editable mode, and builds and characterises the default cell set (the Makefile's `CELLS`, now the central cells us_oa211oi_1, us_o22ai_1, us_a211oi_1 and the double-height us_nand4_4) into `build/` |
+| `make check` | runs everything CI runs, stage by stage with its time: the build, extraction and characterisation, the unit tests, the ordering report and `signoff run signoff/usefulgatesynth.toml` |
 
 `.ci/run` installs what it uses and calls `make check`.
 
@@ -24,7 +24,9 @@ The tools below must be on the machine. Only the process kit under `PDK_ROOT` is
 | Python 3.11 with networkx, numpy, jinja2, klayout and pytest | the package and its tests |
 | KLayout 0.30 (`klayout -b`) | drawing and LEF writing |
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | rule decks, kit cells, models |
-| `signoff` | sign-off of the library |
+| `signoff` | sign-off of the library, and the extraction that characterisation simulates |
+| ngspice 45 | characterisation and the ring benches |
+| OpenSTA (`sta`), Yosys and Icarus Verilog | tests of the Liberty and Verilog views |
 | OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) | the platform's routing tracks, read by the QA deck |
 
 `signoff` is the project's sign-off command and the only judge of DRC, LVS, extraction, abutment, LEF, logic and the other checks it makes. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
@@ -94,7 +96,13 @@ Bad input is refused with a message and exit status 2 before anything is written
 
 `make rings-survey` runs every input of each cell, nearest kit gate and kit composition in an 11-stage ring at tt and ss, records the slowest in `doc/rings.md` and writes the decks `benches/ring_CELL.sp` again. It runs outside `make check`, and `signoff run` runs the decks.
 
-### 3.5 Pin access
+### 3.5 Characterisation
+
+`make lib` extracts the built cells with `signoff extract` (with wire resistance, `parasitics = "rc"`) and runs `usefulgatesynth characterise`, which simulates them in ngspice at the corners of the locked limits file and writes `build/lib/us_gates_typ_1p20V_25C.lib` and `build/lib/us_gates_slow_1p08V_125C.lib`. It then rewrites each cell's Verilog with a `specify` block and its datasheet with a timing section, both read from the typical Liberty. The table indexes, thresholds and units are read from the kit's Liberty of the same corner, and the model lines are the ones `signoff` uses. One ngspice run simulates one row of one input's tables, with seven copies of the cell for every side state that sensitises the input, and runs go to a pool of `--jobs` workers (`JOBS`, default the core count), each in its own folder under `build/char/`. A cell whose run or measure fails is left out of the Liberty with its deck and log named, and the command exits 1 unless `signoff/pending` already lists it under the liberty and arcs rows. `doc/characterisation.md` gives the method's figures and times.
+
+`make extraction-report` compares every cell's delays with and without wire resistance at one table point, outside `make check`.
+
+### 3.6 Pin access
 
 The build runs the QA deck `layout/qa.rb` after the LEF and writes `build/qa/CELL.json`. It places the cell in every phase against the platform's routing tracks and requires a Metal2 access point on every signal pin in each of them. It also compares the drawn diffusion breaks with the plan's in every band, and fails a contact that lies under a rail anywhere but on a tie strip. Its figures go into the datasheet. A failing pin does not stop `usefulgatesynth build`, but `make qa`, which `make` runs on every cell of `CELLS`, fails on it.
 

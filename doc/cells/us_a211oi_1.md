@@ -59,3 +59,17 @@ The QA deck places the cell in 224 phases against the block's routing tracks: ev
 The drawn layout has 0 diffusion breaks in the nMOS band and 0 in the pMOS band against 0 and 0 in the plan, and 0 Metal2 shapes.
 Pins A1, A2, B1, C1, Y fall short of the Metal1 goal.
 Every pin has a Metal2 access point in every phase.
+
+## 5 Timing and power
+
+The figures below are read from the default timing and internal_power groups of us_gates_typ_1p20V_25C.lib, at an input transition of 0.0186 ns and a load of 0.0234 pF, beside those of the nearest kit gate at the same point in sg13g2_stdcell_typ_1p20V_25C.lib. The internal energy is the sum of rise_power and fall_power.
+
+| cell | input | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) | internal energy (fJ) | capacitance (fF) |
+|---|---|---|---|---|---|---|---|
+| us_a211oi_1 | A1 | 128.1 | 103.2 | 131.7 | 103.9 | 26.15 | 7.16 |
+| us_a211oi_1 | A2 | 121.7 | 99.0 | 124.8 | 103.9 | 23.77 | 7.43 |
+| us_a211oi_1 | B1 | 121.5 | 79.1 | 131.7 | 90.6 | 17.80 | 6.37 |
+| us_a211oi_1 | C1 | 111.3 | 56.3 | 131.7 | 62.4 | 13.23 | 7.46 |
+| sg13g2_a21oi_1 | A1 | 178.7 | 134.3 | 208.6 | 149.8 | 7.89 | 3.01 |
+| sg13g2_a21oi_1 | A2 | 186.5 | 138.2 | 217.4 | 149.8 | 9.43 | 3.05 |
+| sg13g2_a21oi_1 | B1 | 177.9 | 74.4 | 217.5 | 82.1 | 4.90 | 2.88 |

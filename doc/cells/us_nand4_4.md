@@ -58,3 +58,18 @@ The QA deck places the cell in 224 phases against the block's routing tracks: ev
 The drawn layout has 0 diffusion breaks in each nMOS band and 0 in each pMOS band against 0 and 0 in the plan, and 1 Metal2 shape.
 Pins A, B, C, D fall short of the Metal1 goal.
 Every pin has a Metal2 access point in every phase.
+
+## 5 Timing and power
+
+The figures below are read from the default timing and internal_power groups of us_gates_typ_1p20V_25C.lib, at an input transition of 0.0186 ns and a load of 0.0234 pF, beside those of the nearest kit gate at the same point in sg13g2_stdcell_typ_1p20V_25C.lib. The internal energy is the sum of rise_power and fall_power.
+
+| cell | input | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) | internal energy (fJ) | capacitance (fF) |
+|---|---|---|---|---|---|---|---|
+| us_nand4_4 | A | 50.0 | 36.9 | 45.0 | 36.7 | 49.01 | 30.76 |
+| us_nand4_4 | B | 67.8 | 49.8 | 61.1 | 37.2 | 73.78 | 28.44 |
+| us_nand4_4 | C | 78.1 | 56.9 | 71.2 | 37.2 | 93.46 | 28.38 |
+| us_nand4_4 | D | 80.8 | 61.0 | 75.3 | 37.3 | 112.79 | 29.12 |
+| sg13g2_nand4_1 | A | 90.7 | 236.3 | 108.5 | 283.4 | 6.86 | 2.87 |
+| sg13g2_nand4_1 | B | 94.7 | 249.2 | 112.5 | 283.6 | 8.58 | 3.01 |
+| sg13g2_nand4_1 | C | 97.8 | 257.1 | 116.6 | 283.6 | 10.30 | 3.03 |
+| sg13g2_nand4_1 | D | 100.1 | 260.9 | 119.3 | 283.5 | 11.86 | 3.00 |

@@ -58,3 +58,17 @@ The QA deck places the cell in 224 phases against the block's routing tracks: ev
 The drawn layout has 0 diffusion breaks in the nMOS band and 0 in the pMOS band against 0 and 0 in the plan, and 0 Metal2 shapes.
 Pins A1, A2, B1, B2, Y fall short of the Metal1 goal.
 Every pin has a Metal2 access point in every phase.
+
+## 5 Timing and power
+
+The figures below are read from the default timing and internal_power groups of us_gates_typ_1p20V_25C.lib, at an input transition of 0.0186 ns and a load of 0.0234 pF, beside those of the nearest kit gate at the same point in sg13g2_stdcell_typ_1p20V_25C.lib. The internal energy is the sum of rise_power and fall_power.
+
+| cell | input | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) | internal energy (fJ) | capacitance (fF) |
+|---|---|---|---|---|---|---|---|
+| us_o22ai_1 | A1 | 123.0 | 97.7 | 143.8 | 95.3 | 20.97 | 5.63 |
+| us_o22ai_1 | A2 | 119.0 | 94.0 | 143.9 | 90.6 | 18.15 | 6.33 |
+| us_o22ai_1 | B1 | 102.7 | 84.2 | 131.0 | 89.8 | 12.96 | 6.44 |
+| us_o22ai_1 | B2 | 107.1 | 89.2 | 130.9 | 95.3 | 15.85 | 6.12 |
+| sg13g2_o21ai_1 | A1 | 223.6 | 141.4 | 261.8 | 151.7 | 9.93 | 3.37 |
+| sg13g2_o21ai_1 | A2 | 216.4 | 133.7 | 261.6 | 142.4 | 7.74 | 3.34 |
+| sg13g2_o21ai_1 | B1 | 103.9 | 125.4 | 123.0 | 142.6 | 5.08 | 3.21 |

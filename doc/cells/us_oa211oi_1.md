@@ -59,3 +59,17 @@ The QA deck places the cell in 224 phases against the block's routing tracks: ev
 The drawn layout has 0 diffusion breaks in the nMOS band and 0 in the pMOS band against 0 and 0 in the plan, and 0 Metal2 shapes.
 Pins A, B, C, D, Y fall short of the Metal1 goal.
 Every pin has a Metal2 access point in every phase.
+
+## 5 Timing and power
+
+The figures below are read from the default timing and internal_power groups of us_gates_typ_1p20V_25C.lib, at an input transition of 0.0186 ns and a load of 0.0234 pF, beside those of the nearest kit gate at the same point in sg13g2_stdcell_typ_1p20V_25C.lib. The internal energy is the sum of rise_power and fall_power.
+
+| cell | input | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) | internal energy (fJ) | capacitance (fF) |
+|---|---|---|---|---|---|---|---|
+| us_oa211oi_1 | A | 102.5 | 95.8 | 101.9 | 101.3 | 19.05 | 6.27 |
+| us_oa211oi_1 | B | 127.6 | 99.1 | 132.6 | 94.9 | 22.56 | 7.22 |
+| us_oa211oi_1 | C | 130.8 | 104.0 | 132.6 | 101.3 | 26.32 | 7.38 |
+| us_oa211oi_1 | D | 111.4 | 55.3 | 132.6 | 63.8 | 11.94 | 7.49 |
+| sg13g2_a21oi_1 | A1 | 178.7 | 134.3 | 208.6 | 149.8 | 7.89 | 3.01 |
+| sg13g2_a21oi_1 | A2 | 186.5 | 138.2 | 217.4 | 149.8 | 9.43 | 3.05 |
+| sg13g2_a21oi_1 | B1 | 177.9 | 74.4 | 217.5 | 82.1 | 4.90 | 2.88 |
