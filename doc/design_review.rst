@@ -98,9 +98,9 @@ A second reading of the plan raised the four cases below. The two that concern c
      - ``tests/test_lef.py`` compares both with a hand calculation, and every input of us_oa211oi_1 with its finger widths.
    * - 4
      - A table that keeps only the slowest side state makes hold analysis optimistic. On us_oa211oi_1, A rising gives 79.6 ps with (B, C) = (0, 1) and 63.3 ps with (1, 1), a spread of 1.26 (run of ``benches/case_side_states.sp``).
-     - holds, not built yet
+     - fixed
      - As in the kit's sg13g2_a21oi_1, each sensitising side state whose table differs by more than 5% gets a timing group of its own with an exact ``when`` and ``sdf_cond``, beside the default group of the slowest states, so that the least delay of every edge and table point reaches hold analysis.
-     - ``brief:fastest_side_state`` until the characteriser is built.
+     - The Liberty of both corners holds 20 such groups (``doc/characterisation.md``). ``tests/test_liberty.py::test_state_past_the_margin_gets_its_own_group`` takes states 4%, 5% and 6% faster at both points and edges, the faster state first and second, and ``test_real_oa211oi_gives_the_fast_side_state_of_a_its_own_group`` finds pin A with (B, C, D) = (1, 1, 0) in a group of its own, faster than the default group. signoff arcs simulates every group against its ``when``.
 
 3 Review of the changes
 -----------------------
@@ -130,7 +130,7 @@ The design changes above (the double-height pMOS, the energy rule, the side-stat
      - One group per arc with the fastest state cannot hold both edges. In us_o22ai_1 (A1, A2 low) the fastest state for Y falling is B1 = B2 = 1 and for Y rising B1 = 1, B2 = 0, so one ``when`` makes the rise 7 to 9% slow in a schematic-level ngspice run made for the review and not kept.
      - degrades a figure
      - One timing group per sensitising state, as the kit writes (section 2, case 4).
-     - ``brief:fastest_side_state``.
+     - The tests of section 2, case 4. In us_o22ai_1 every state of A1 and A2 has a group of its own, because each is over 5% faster than the slowest on one edge.
    * - 4
      - The cycle test of case 2 is an identity and passes with the subtraction on the wrong edge or split evenly.
      - degrades a figure
@@ -439,4 +439,51 @@ The characteriser was written to a design that one reviewer, who had only the pl
      - The leakage deck sums the power of every source of a copy.
      - ``tests/test_characterise.py::test_leakage_counts_the_power_of_every_source`` and signoff arcs.
 
+R13 (a conditional specify path for every ``when`` group) is met as follows. The Verilog model of each cell holds one ``if (SDF_COND) (PIN => Y)`` path for every group with a ``when``, with the group's own delays at 18.6 ps and 23.4 fF, and the default as ``ifnone``. The view writer checks every model against its Liberty before writing it. ``tests/test_verilog.py::test_committed_conditional_paths_are_the_sdf_conds_of_the_liberty`` compares the committed models with the committed Liberty, and ``test_changed_copy_of_a_committed_model_fails_the_check`` requires a copy with one path removed, one delay changed or one condition altered to fail.
+
 R10 (the budget with the side-state groups) is met as follows. Every sensitising state of an input is tabulated in the runs of its rows, seven copies a state, so the groups of the faster states (section 2, case 4) need no more runs. ``doc/characterisation.md`` counts the tabulated states and the screening runs and draws the 2-core projection from the measured times.
+
+9 Findings of the side-state groups
+-----------------------------------
+
+The timing groups of the faster side states and their conditional specify paths were reviewed against the plan and the issue alone, on the committed results and Liberty. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - cover
+   * - S1
+     - Groups were chosen at the two screened corners only, though side states differ most inside the table. us_a211oi_1 at tt, B1 with (A1, A2, C1) = (1, 0, 0), is 14% faster than the slowest at the screened points and 38% faster at (2.507 ns, 1 fF), so a state 4% faster at both corners could be about 10% faster inside and get no group.
+     - costs a release
+     - A state gets a group when it is more than 5% faster than the slowest at either screened point or at any of the 49 tabulated points, which every state has, so no run is added.
+     - ``tests/test_liberty.py`` (a state 3% faster at the corners and 8% faster at (6, 0) gets a group, one 4% faster everywhere gets none, in both orders).
+   * - S2
+     - tt and ss could choose different groups, while the Verilog was written and checked against tt alone. A state 5.41% faster at tt and 4.5% at ss gave a tt group without an ss one, and a group at ss alone would give an ss SDF a ``COND`` with no Verilog path.
+     - costs a release
+     - The groups of a cell are the union over its corners, both libraries carry the same, and the model is checked against every corner's ``sdf_cond`` set.
+     - ``tests/test_liberty.py`` (4% at tt and 6% at ss gives the group in both libraries and the model, and an ss copy with one extra group fails the check).
+   * - S3
+     - Icarus Verilog drops the ``COND`` entries of an SDF, so an annotated simulation of us_o22ai_1 B1 with (A1, A2, B2) = (1, 1, 0) gave 84.0 ps, the plain IOPATH, against the group's 62.0 ps.
+     - minor
+     - None in the views. OpenSTA writes and reads the ``COND`` entries, and an SDF simulation sees the conditional delays only in a reader that honours them (``doc/characterisation.md``).
+     - None.
+   * - S4
+     - signoff's arcs check compares a default group with the slowest state only where the pin has no ``when`` group, so a default under a group would pass.
+     - minor
+     - The view writer checks that every default table is at least every group's at every point.
+     - ``tests/test_liberty.py`` (the committed libraries pass, a copy with one default entry lowered fails).
+   * - S5
+     - The budget counted the four central cells only. The ten catalogue cells have 152 tabulated states against 34, which scales the 104 CPU-minutes to about 460, some 230 minutes on 2 cores.
+     - minor
+     - The projection is redrawn in ``doc/characterisation.md`` and ``brief:ci_budget``. The characteriser's speed is the next work.
+     - The stage times that ``make check`` prints.
+   * - S6
+     - Yosys 0.69 refuses the ``if`` and ``ifnone`` paths of the models, as it refuses the kit's own models. No step of the project reads the cell models with Yosys.
+     - minor
+     - None. signoff's logic check reads the models and passes.
+     - signoff logic.

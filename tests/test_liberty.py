@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from usefulgatesynth import liberty
+from usefulgatesynth import liberty, verilog
 from usefulgatesynth.catalog import Entry, load
 from usefulgatesynth.errors import UsefulError
 from usefulgatesynth.expr import output, parse
@@ -108,7 +108,9 @@ def yosys_read(path):
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
 def test_opensta_reads_the_library_without_warning(tmp_path, lef, corner):
-    problems, counts = sta_read(write_library(tmp_path, corner, lef))
+    path = write_library(tmp_path, corner, lef)
+    assert 'when : "(A * !B)";' in path.read_text()
+    problems, counts = sta_read(path)
     assert problems == []
     assert counts == [2]
 
@@ -142,12 +144,12 @@ def test_library_reads_back_in_catalogue_order(lef, corner):
     for result in results:
         cell = library.group("cell", result["cell"])
         output_pin = cell.group("pin", "Y")
-        timings = output_pin.groups("timing")
+        timings = [group for group in output_pin.groups("timing") if group.attribute("when") is None]
         assert [group.attribute("related_pin") for group in timings] == result["inputs"]
         for group, arc in zip(timings, result["arcs"]):
             assert group.attribute("timing_sense") == "negative_unate"
             assert group.attribute("timing_type") == "combinational"
-            assert group.attribute("when") is None
+            assert group.attribute("sdf_cond") is None
             for key in TIMING:
                 table = group.groups(key)[0]
                 assert table.name == liberty.DELAY_TEMPLATE
@@ -364,10 +366,315 @@ def test_pins_carry_capacitance_and_ranges(lef):
 
 
 # ----------------------------------------------------------------------
+# Groups of the faster side states
+# ----------------------------------------------------------------------
+
+OA211OI = FIXTURES / "char_result_us_oa211oi_1_tt.json"
+
+# Screening figures of the slowest state (ns). Written as decimals, 95% of
+# each falls a rounding step under 0.95 times it in binary.
+SLOWEST = {"low": 0.0466, "high": 1.4004}
+
+
+def screened(level, changes=()):
+    points = {point: {figure: value for figure in liberty.DELAY_TABLES} for point, value in SLOWEST.items()}
+    for point, figure, value in changes:
+        points[point][figure] = value
+    return {"state": {"B": level}, "points": points}
+
+
+def arc_of(screening):
+    """An arc of the screened states with equal cell_rise and cell_fall tables, so that only the screening counts."""
+    flat = [[0.5] * 7 for _ in range(7)]
+    states = [{"state": entry["state"], "cell_rise": flat, "cell_fall": flat} for entry in screening]
+    return {"pin": "A", "screening": screening, "states": states}
+
+
+def timing_groups(library, cell, pin):
+    output_pin = library.group("cell", cell).group("pin", "Y")
+    return [group for group in output_pin.groups("timing") if group.attribute("related_pin") == pin]
+
+
+@pytest.mark.parametrize("faster_first", [True, False], ids=["faster_first", "faster_second"])
+@pytest.mark.parametrize("edge", ["cell_rise", "cell_fall"])
+@pytest.mark.parametrize("point", ["low", "high"])
+@pytest.mark.parametrize("percent, own", [(4, False), (5, False), (5.01, True), (6, True)])
+def test_state_past_the_margin_gets_its_own_group(percent, own, point, edge, faster_first):
+    faster = screened(1, [(point, edge, round(SLOWEST[point] * (100 - percent) / 100, 9))])
+    slower = screened(0)
+    screening = [faster, slower] if faster_first else [slower, faster]
+    assert liberty.faster_states(arc_of(screening)) == ([{"B": 1}] if own else [])
+
+
+@pytest.mark.parametrize("figure", ["rise_transition", "fall_transition"])
+def test_faster_transition_alone_gets_no_group(figure):
+    screening = [screened(0), screened(1, [("low", figure, 0.5 * SLOWEST["low"])])]
+    assert liberty.faster_states(arc_of(screening)) == []
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_each_state_slowest_at_one_point_both_get_groups(order):
+    entries = [screened(0, [("low", "cell_fall", 0.9 * SLOWEST["low"])]),
+               screened(1, [("high", "cell_rise", 0.9 * SLOWEST["high"])])]
+    screening = [entries[number] for number in order]
+    assert liberty.faster_states(arc_of(screening)) == [entry["state"] for entry in screening]
+
+
+def test_single_state_gets_no_group():
+    assert liberty.faster_states(arc_of([screened(0)])) == []
+
+
+# Table of the slowest state, from SLOWEST at [0][0] to SLOWEST at [6][6]
+SLOWEST_TABLE = [[SLOWEST["low"] + (SLOWEST["high"] - SLOWEST["low"]) * (row + column) / 12 for column in range(7)]
+                 for row in range(7)]
+
+
+def shaped(level, factor, inside=None, edges=("cell_rise", "cell_fall")):
+    """A state at factor times the slowest at both screened points and every table point but one.
+
+    inside is (row, column, factor) of that one point.
+    """
+    tables = {}
+    for edge in ("cell_rise", "cell_fall"):
+        scale = factor if edge in edges else 1.0
+        table = [[value * scale for value in row] for row in SLOWEST_TABLE]
+        if inside is not None and edge in edges:
+            row, column, special = inside
+            table[row][column] = SLOWEST_TABLE[row][column] * special
+        tables[edge] = table
+    screen = screened(level, [(point, edge, tables[edge][row][column])
+                              for point, (row, column) in (("low", (0, 0)), ("high", (6, 6)))
+                              for edge in ("cell_rise", "cell_fall")])
+    return screen, {"state": {"B": level}, **tables}
+
+
+def arc_from(entries, faster_first):
+    entries = entries if faster_first else entries[::-1]
+    return {"pin": "A", "screening": [screen for screen, _ in entries], "states": [state for _, state in entries]}
+
+
+@pytest.mark.parametrize("faster_first", [True, False], ids=["faster_first", "faster_second"])
+@pytest.mark.parametrize("edge", ["cell_rise", "cell_fall"])
+@pytest.mark.parametrize("factor, inside, own", [
+    (0.97, (6, 0, 0.92), True),
+    (0.97, (3, 4, 0.92), True),
+    (0.96, None, False),
+    (0.96, (6, 0, 0.95), False),
+    (0.96, (6, 0, 0.9499), True),
+    (1.0, (0, 6, 0.94), True),
+], ids=["3pct_8pct_at_6_0", "3pct_8pct_at_3_4", "4pct_everywhere", "5pct_at_6_0", "5.01pct_at_6_0",
+        "6pct_at_0_6"])
+def test_state_faster_inside_the_table_gets_its_own_group(factor, inside, own, edge, faster_first):
+    faster = shaped(1, factor, inside, edges=(edge,))
+    arc = arc_from([faster, shaped(0, 1.0)], faster_first)
+    assert liberty.faster_states(arc) == ([{"B": 1}] if own else [])
+
+
+@pytest.mark.parametrize("faster_first", [True, False], ids=["first", "second"])
+def test_table_point_is_held_against_the_greatest_there(faster_first):
+    # state 0 is slowest everywhere but at [6][0], where it lies 8% under state 1
+    first = shaped(0, 1.0, (6, 0, 0.92))
+    second = shaped(1, 0.97, (6, 0, 1.0))
+    arc = arc_from([first, second], faster_first)
+    assert liberty.faster_states(arc) == [{"B": 0}]
+
+
+@pytest.mark.parametrize("faster_first", [True, False], ids=["faster_first", "faster_second"])
+@pytest.mark.parametrize("value, own", [(-0.0073, False), (-0.00735, False), (-0.007351, True), (-0.0075, True)],
+                         ids=["4pct", "5pct", "5.01pct", "7pct"])
+def test_negative_entry_is_held_against_the_size_of_the_greatest(value, own, faster_first):
+    # a slow ramp into a light load gives a delay under zero
+    slower = shaped(0, 1.0, (6, 0, 1.0))
+    faster = shaped(1, 1.0, (6, 0, 1.0))
+    slower[1]["cell_fall"][6][0], faster[1]["cell_fall"][6][0] = -0.007, value
+    arc = arc_from([faster, slower], faster_first)
+    assert liberty.faster_states(arc) == ([{"B": 1}] if own else [])
+
+
+def test_single_state_with_a_negative_entry_gets_no_group():
+    alone = shaped(0, 1.0)
+    alone[1]["cell_fall"][6][0] = -0.00717705
+    assert liberty.faster_states(arc_from([alone], True)) == []
+
+
+def reshape(result, pin, scale):
+    """result with every state of pin a copy of the first, cell_rise and cell_fall scaled by scale(number, row, column).
+
+    The screening follows the tables at [0][0] and [6][6], and the default group is drawn again.
+    """
+    arc = next(arc for arc in result["arcs"] if arc["pin"] == pin)
+    base = json.loads(json.dumps(arc["states"][0]))
+    base_points = json.loads(json.dumps(arc["screening"][0]["points"]))
+    assert [entry["state"] for entry in arc["screening"]] == [entry["state"] for entry in arc["states"]]
+    for number, (entry, screen) in enumerate(zip(arc["states"], arc["screening"])):
+        for table in liberty.DELAY_TABLES:
+            factor = (lambda row, column: scale(number, row, column)) if table in liberty.STATE_DELAYS else (
+                lambda row, column: 1.0)
+            entry[table] = [[value * factor(row, column) for column, value in enumerate(values)]
+                            for row, values in enumerate(base[table])]
+            for point, (row, column) in (("low", (0, 0)), ("high", (6, 6))):
+                screen["points"][point][table] = base_points[point][table] * factor(row, column)
+
+    # default group of the greatest entries
+    named = {"cell_rise": "slowest_rise", "cell_fall": "slowest_fall",
+             "rise_transition": "slowest_rise_transition", "fall_transition": "slowest_fall_transition"}
+    for table, name in named.items():
+        for row in range(7):
+            for column in range(7):
+                values = [entry[table][row][column] for entry in arc["states"]]
+                slowest = values.index(max(values))
+                arc["default"][table][row][column] = values[slowest]
+                arc["default"][name][row][column] = slowest
+    return result
+
+
+def inside_only(faster, factor):
+    """scale giving state faster 3% at every point but [6][0], where it has factor."""
+    def scale(number, row, column):
+        if number != faster:
+            return 1.0
+        return factor if (row, column) == (6, 0) else 0.97
+    return scale
+
+
+@pytest.mark.parametrize("faster", [0, 2], ids=["first", "last"])
+def test_group_of_a_state_faster_inside_is_written(lef, faster):
+    result = liberty.check_result(reshape(fixture_result(A21OI), "C", inside_only(faster, 0.92)), "reshaped")
+    library = parse_liberty(render_library("tt", [result], liberty.kit_liberty("tt"), [lef]))
+    groups = timing_groups(library, "t_a21oi_1", "C")
+    state = result["arcs"][2]["states"][faster]["state"]
+    assert [group.attribute("when") for group in groups] == [liberty.when_expression(state, ["A", "B", "C"]), None]
+    assert liberty.check_default_groups(library, "reshaped") == 1
+
+    # the same state at 4% everywhere has none
+    result = reshape(fixture_result(A21OI), "C", inside_only(faster, 0.96))
+    library = parse_liberty(render_library("tt", [result], liberty.kit_liberty("tt"), [lef]))
+    assert [group.attribute("when") for group in timing_groups(library, "t_a21oi_1", "C")] == [None]
+
+
+def test_when_and_sdf_cond_in_the_kit_form():
+    inputs = ["A1", "A2", "B1", "B2"]
+    assert liberty.when_expression({"B2": 0, "A2": 1, "A1": 0}, inputs) == "(!A1 * A2 * !B2)"
+    assert liberty.sdf_condition({"B2": 0, "A2": 1, "A1": 0}, inputs) == "(A1 == 1'b0 && A2 == 1'b1 && B2 == 1'b0)"
+    kit = read_liberty(liberty.kit_liberty("tt")).group("cell", "sg13g2_a21oi_1").group("pin", "Y")
+    group = next(group for group in kit.groups("timing") if group.attribute("when") == "(A1 * !A2)")
+    state = {"A1": 1, "A2": 0}
+    assert liberty.when_expression(state, ["A1", "A2", "B1"]) == group.attribute("when")
+    assert liberty.sdf_condition(state, ["A1", "A2", "B1"]) == group.attribute("sdf_cond")
+
+
+def test_groups_are_written_as_the_kit_writes_them(lef):
+    result = fixture_result(A21OI)
+    library = parse_liberty(render_library("tt", [result], liberty.kit_liberty("tt"), [lef]))
+    kit = read_liberty(liberty.kit_liberty("tt"))
+    kit_groups = timing_groups(kit, "sg13g2_a21oi_1", "B1")
+    assert [group.attribute("when") is None for group in kit_groups] == [False, False, False, True]
+
+    # the screening of C puts every state more than 5% under the slowest at one point
+    arc = result["arcs"][2]
+    assert liberty.faster_states(arc) == [entry["state"] for entry in arc["states"]]
+    groups = timing_groups(library, "t_a21oi_1", "C")
+    assert [group.attribute("when") for group in groups] == ["(!A * !B)", "(!A * B)", "(A * !B)", None]
+    assert [group.attribute("sdf_cond") for group in groups] == [
+        "(A == 1'b0 && B == 1'b0)", "(A == 1'b0 && B == 1'b1)", "(A == 1'b1 && B == 1'b0)", None]
+    attributes = [[item[1] for item in group.items if item[0] == "simple"] for group in groups]
+    assert attributes[0] == [item[1] for item in kit_groups[0].items if item[0] == "simple"]
+    assert attributes[3] == [item[1] for item in kit_groups[3].items if item[0] == "simple"]
+    for group, entry in zip(groups, arc["states"] + [arc["default"]]):
+        assert [item[1].kind for item in group.items if item[0] == "group"] == list(TIMING)
+        for key in TIMING:
+            table = group.groups(key)[0]
+            assert table.name == liberty.DELAY_TEMPLATE
+            assert liberty._table(library, table, key)[2] == entry[key]
+
+    # one side state each, so no group of their own
+    for pin in ("A", "B"):
+        assert [group.attribute("when") for group in timing_groups(library, "t_a21oi_1", pin)] == [None]
+    assert [group.attribute("when") for group in library.group("cell", "t_a21oi_1").group("pin", "Y")
+            .groups("internal_power")] == [None, None, None]
+
+
+def uniform(faster, factor):
+    """scale giving state faster factor at every point."""
+    return lambda number, row, column: factor if number == faster else 1.0
+
+
+@pytest.mark.parametrize("typical, slow", [(0.96, 0.94), (0.94, 0.96)], ids=["6pct_at_ss", "6pct_at_tt"])
+def test_group_chosen_at_one_corner_is_written_at_both(tmp_path, lef, typical, slow):
+    results = {corner: {data["cell"]: data for data in both(corner)} for corner in CORNERS}
+    reshape(results["tt"]["t_a21oi_1"], "C", uniform(1, typical))
+    reshape(results["ss"]["t_a21oi_1"], "C", uniform(1, slow))
+    assert [liberty.faster_states(results[corner]["t_a21oi_1"]["arcs"][2]) for corner in ("tt", "ss")] == (
+        [[], [{"A": 0, "B": 1}]] if slow < typical else [[{"A": 0, "B": 1}], []])
+    out = tmp_path / "build"
+    report = write_views(results, CELLS, out, ENTRIES, [lef])
+    for corner in CORNERS:
+        library = read_liberty(report["libraries"][corner])
+        groups = timing_groups(library, "t_a21oi_1", "C")
+        assert [group.attribute("sdf_cond") for group in groups] == ["(A == 1'b0 && B == 1'b1)", None], corner
+    model = (out / "verilog" / "t_a21oi_1.v").read_text()
+    assert "\t\tif ((A == 1'b0 && B == 1'b1)) (C => Y) = (" in model
+    assert "\t\tifnone (C => Y) = (" in model
+
+
+def test_state_4pct_faster_at_both_corners_has_no_group(tmp_path, lef):
+    results = {corner: {data["cell"]: data for data in both(corner)} for corner in CORNERS}
+    for corner in CORNERS:
+        reshape(results[corner]["t_a21oi_1"], "C", uniform(1, 0.96))
+    out = tmp_path / "build"
+    report = write_views(results, CELLS, out, ENTRIES, [lef])
+    for corner in CORNERS:
+        groups = timing_groups(read_liberty(report["libraries"][corner]), "t_a21oi_1", "C")
+        assert [group.attribute("when") for group in groups] == [None], corner
+    assert " if (" not in (out / "verilog" / "t_a21oi_1.v").read_text()
+
+
+def test_group_of_a_state_untabulated_at_another_corner_is_refused(lef):
+    typical, slow = fixture_result(A21OI), fixture_result(A21OI, "ss")
+    groups = liberty.group_states([typical, slow])
+    groups["t_a21oi_1"]["C"].append({"A": 1, "B": 1})
+    with pytest.raises(LibertyError, match=re.escape("t_a21oi_1 at ss pin C: state {'A': 1, 'B': 1} has a timing "
+                                                     "group at another corner and is not tabulated at this one")):
+        render_library("ss", [slow], liberty.kit_liberty("ss"), [lef], groups)
+    del groups["t_a21oi_1"]["B"]
+    with pytest.raises(LibertyError, match="t_a21oi_1 at tt pin B: no choice of timing groups"):
+        render_library("tt", [typical], liberty.kit_liberty("tt"), [lef], groups)
+    with pytest.raises(LibertyError, match="no choice of timing groups for t_a21oi_1"):
+        render_library("tt", [typical], liberty.kit_liberty("tt"), [lef], {})
+
+
+@pytest.fixture
+def oa211oi_lef(tmp_path):
+    path = tmp_path / "us_oa211oi_1.lef"
+    path.write_text("VERSION 5.7 ;\nMACRO us_oa211oi_1\n  SIZE 3.84 BY 3.78 ;\nEND us_oa211oi_1\nEND LIBRARY\n")
+    return path
+
+
+def test_real_oa211oi_gives_the_fast_side_state_of_a_its_own_group(oa211oi_lef):
+    result = read_result(OA211OI, "us_oa211oi_1", "tt")
+    assert result["generator"].startswith("copy of build/char/us_oa211oi_1/tt/result.json")
+    library = parse_liberty(render_library("tt", [result], liberty.kit_liberty("tt"), [oa211oi_lef]))
+    groups = timing_groups(library, "us_oa211oi_1", "A")
+    own = [group for group in groups if group.attribute("when") == "(B * C * !D)"]
+    default = [group for group in groups if group.attribute("when") is None]
+    assert len(own) == 1 and len(default) == 1
+    assert own[0].attribute("sdf_cond") == "(B == 1'b1 && C == 1'b1 && D == 1'b0)"
+
+    # cell_fall (A rising) at both screening points and at the specify point
+    own_fall = liberty._table(library, own[0].groups("cell_fall")[0], "own")[2]
+    default_fall = liberty._table(library, default[0].groups("cell_fall")[0], "default")[2]
+    for row, column in ((0, 0), (6, 6), (0, 1)):
+        assert own_fall[row][column] < default_fall[row][column], (row, column)
+    assert {"B": 1, "C": 1, "D": 0} in liberty.faster_states(result["arcs"][0])
+    tabulated = next(entry for entry in result["arcs"][0]["states"] if entry["state"] == {"B": 1, "C": 1, "D": 0})
+    assert own_fall == [[float("%.6g" % value) for value in row] for row in tabulated["cell_fall"]]
+
+
+# ----------------------------------------------------------------------
 # Specify
 # ----------------------------------------------------------------------
 
-PATH = re.compile(r"\t\t\((\w+) => Y\) = \(([^,]+), ([^)]+)\);")
+PATH = re.compile(r"\t\t(?:ifnone )?\((\w+) => Y\) = \(([^,]+), ([^)]+)\);")
 
 
 def test_specify_delays_are_the_typical_default_entry(tmp_path, lef):
@@ -389,7 +696,9 @@ def test_specify_delays_are_the_typical_default_entry(tmp_path, lef):
 
         # the same entry read from the written library
         output_pin = typical.group("cell", data["cell"]).group("pin", "Y")
-        for (pin, rise, fall), timing in zip(found, output_pin.groups("timing")):
+        defaults = [group for group in output_pin.groups("timing") if group.attribute("when") is None]
+        assert len(defaults) == len(found)
+        for (pin, rise, fall), timing in zip(found, defaults):
             assert timing.attribute("related_pin") == pin
             assert float(rise) == liberty._table(typical, timing.groups("cell_rise")[0], "")[2][0][1]
             assert float(fall) == liberty._table(typical, timing.groups("cell_fall")[0], "")[2][0][1]
@@ -434,6 +743,28 @@ def test_specify_entry_from_two_templates_is_refused(lef, table):
     assert specify_timing(parse_liberty(text), "t_nand2_1", "library")["template"] == "TIMING_DELAY_7x7ds1"
 
 
+@pytest.mark.parametrize("old, new, message", [
+    # a template that writes no conditional path
+    ("{% for branch in path.conditions %}", "{% for branch in [] %}",
+     "cell t_a21oi_1 pin C condition (A == 1'b0 && B == 1'b0): Liberty has a timing group with this sdf_cond "
+     "and Verilog no conditional path"),
+    # a template that gives conditional paths the default delays
+    ("({{ branch.rise }}, {{ branch.fall }})", "({{ path.rise }}, {{ path.fall }})",
+     "cell t_a21oi_1 pin C condition (A == 1'b0 && B == 1'b1): Verilog rise delay"),
+], ids=["no_conditional_path", "default_delays"])
+def test_write_views_checks_every_model_it_writes(tmp_path, lef, monkeypatch, old, new, message):
+    templates = tmp_path / "templates"
+    shutil.copytree(verilog.TEMPLATES, templates)
+    template = templates / "cell.v.j2"
+    assert old in template.read_text()
+    template.write_text(template.read_text().replace(old, new))
+    monkeypatch.setattr(verilog, "TEMPLATES", templates)
+    out = tmp_path / "build"
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        write_views({"tt": {data["cell"]: data for data in both()}}, CELLS, out, ENTRIES, [lef])
+    assert not (out / "verilog" / "t_a21oi_1.v").exists()
+
+
 def test_result_on_another_grid_is_refused_by_write_views(tmp_path, lef):
     results = both()
     results[1]["index_1"][0] = 0.0187
@@ -464,6 +795,181 @@ def test_specify_model_simulates_with_its_function(tmp_path, lef):
     for number in range(8):
         values = {"A": bool(number & 4), "B": bool(number & 2), "C": bool(number & 1)}
         assert rows[str(number)] == str(int(output(tree, values)))
+
+
+# ----------------------------------------------------------------------
+# Committed libraries
+# ----------------------------------------------------------------------
+
+COMMITTED = {corner: ROOT / "lib" / f"{names[0]}.lib" for corner, names in liberty.LIBRARIES.items()}
+BUILT = ["us_oa211oi_1", "us_o22ai_1", "us_a211oi_1", "us_nand4_4"]
+
+
+def group_lines(lines, cell, pin, when):
+    """First and last line of the timing group of a cell with this related pin and when (None: the default)."""
+    start = lines.index(f"  cell ({cell}) {{")
+    number = start + 1
+    while number < len(lines) and not lines[number].startswith("  cell ("):
+        if lines[number] == "      timing () {":
+            end = lines.index("      }", number)
+            block = lines[number:end]
+            found = {key: next((line.split('"')[1] for line in block if line.strip().startswith(f"{key} :")), None)
+                     for key in ("related_pin", "when")}
+            if found == {"related_pin": pin, "when": when}:
+                return number, end
+            number = end
+        number += 1
+    raise AssertionError(f"no timing group of {cell} pin {pin} when {when}")
+
+
+def set_entry(text, cell, pin, when, kind, row, column, value):
+    lines = text.split("\n")
+    start, end = group_lines(lines, cell, pin, when)
+    table = next(number for number in range(start, end) if lines[number].startswith(f"        {kind} ("))
+    line = lines[table + 4 + row]
+    quoted = re.search(r'"([^"]*)"', line)
+    values = quoted.group(1).split(", ")
+    values[column] = repr(value)
+    lines[table + 4 + row] = line[:quoted.start(1)] + ", ".join(values) + line[quoted.end(1):]
+    return "\n".join(lines)
+
+
+def entries_at(library, cell, pin, kind, row, column):
+    """{when: entry} of every timing group of a cell's pin at one table point."""
+    return {group.attribute("when"): liberty._table(library, group.groups(kind)[0], kind)[2][row][column]
+            for group in timing_groups(library, cell, pin)}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_committed_libraries_keep_every_default_at_or_over_its_groups(corner):
+    library = read_liberty(COMMITTED[corner])
+    assert [cell.name for cell in library.groups("cell")] == BUILT
+    assert liberty.check_default_groups(library, str(COMMITTED[corner])) == 20
+
+
+@pytest.mark.parametrize("kind", TIMING)
+@pytest.mark.parametrize("row, column", [(0, 0), (6, 0), (3, 5)])
+@pytest.mark.parametrize("cell, pin", [("us_oa211oi_1", "D"), ("us_o22ai_1", "B1")])
+def test_default_entry_under_a_group_fails(cell, pin, row, column, kind):
+    text = COMMITTED["tt"].read_text()
+    entries = entries_at(parse_liberty(text), cell, pin, kind, row, column)
+    greatest = max(value for when, value in entries.items() if when is not None)
+    place = f"changed.lib: cell {cell} pin {pin} {kind} at index_1 "
+
+    # just inside the tolerance
+    within = parse_liberty(set_entry(text, cell, pin, None, kind, row, column, greatest * (1 - 1e-10)))
+    assert liberty.check_default_groups(within, "changed.lib") == 20
+
+    # just past it
+    lowered = greatest * (1 - 1e-8)
+    changed = parse_liberty(set_entry(text, cell, pin, None, kind, row, column, lowered))
+    with pytest.raises(LibertyError) as refusal:
+        liberty.check_default_groups(changed, "changed.lib")
+    message = str(refusal.value)
+    assert message.startswith(place), message
+    assert f"([{row}][{column}]): the default group's {lowered!r} is under {greatest!r}" in message
+
+
+@pytest.mark.parametrize("swap", [False, True], ids=["written_order", "swapped"])
+def test_default_between_two_groups_fails_on_the_greater(swap):
+    text = COMMITTED["tt"].read_text()
+    cell, pin, kind = "us_oa211oi_1", "A", "cell_fall"
+    library = parse_liberty(text)
+    whens = [group.attribute("when") for group in timing_groups(library, cell, pin)][:2]
+    assert whens == ["(B * !C * !D)", "(B * C * !D)"]
+    entries = entries_at(library, cell, pin, kind, 6, 0)
+    least, greatest = sorted(entries[when] for when in whens)
+    assert least < greatest
+    changed = set_entry(text, cell, pin, None, kind, 6, 0, (least + greatest) / 2)
+    if swap:
+        lines = changed.split("\n")
+        first, second = (group_lines(lines, cell, pin, when) for when in whens)
+        lines[first[0]:second[1] + 1] = lines[second[0]:second[1] + 1] + lines[first[0]:first[1] + 1]
+        changed = "\n".join(lines)
+        swapped = timing_groups(parse_liberty(changed), cell, pin)
+        assert [group.attribute("when") for group in swapped][:2] == whens[::-1]
+    slower = next(when for when in whens if entries[when] == greatest)
+    with pytest.raises(LibertyError, match=re.escape(f"is under {greatest!r} of the group when {slower}")):
+        liberty.check_default_groups(parse_liberty(changed), "changed.lib")
+
+
+def _drop_table(text):
+    lines = text.split("\n")
+    start, end = group_lines(lines, "us_oa211oi_1", "A", "(B * C * !D)")
+    table = next(number for number in range(start, end) if lines[number].startswith("        rise_transition ("))
+    del lines[table:table + 13]
+    return "\n".join(lines)
+
+
+def _drop_default(text):
+    lines = text.split("\n")
+    start, end = group_lines(lines, "us_a211oi_1", "C1", None)
+    del lines[start:end + 1]
+    return "\n".join(lines)
+
+
+def _other_index(text):
+    lines = text.split("\n")
+    start, end = group_lines(lines, "us_o22ai_1", "A2", "(!A1 * B1 * !B2)")
+    table = next(number for number in range(start, end) if lines[number].startswith("        fall_transition ("))
+    assert "0.0234" in lines[table + 2]
+    lines[table + 2] = lines[table + 2].replace("0.0234", "0.0235")
+    return "\n".join(lines)
+
+
+def _no_related_pin(text):
+    lines = text.split("\n")
+    start, _ = group_lines(lines, "us_o22ai_1", "B2", "(A1 * A2 * !B1)")
+    assert lines[start + 1] == '        related_pin : "B2";'
+    del lines[start + 1]
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("change, message", [
+    (_drop_table, "changed.lib: cell us_oa211oi_1 pin A when (B * C * !D): expected one rise_transition table, "
+                  "found 0"),
+    (_drop_default, "changed.lib: cell us_a211oi_1 pin C1: expected one timing group of related pin C1 without when"),
+    (_other_index, "changed.lib: cell us_o22ai_1 pin A2 fall_transition: the group when (!A1 * B1 * !B2) has other "
+                   "indexes"),
+    (_no_related_pin, "changed.lib: cell us_o22ai_1 pin Y: the timing group when (A1 * A2 * !B1) has no related_pin"),
+], ids=["no_table", "no_default", "other_index", "no_related_pin"])
+def test_garbled_groups_fail_the_default_check(change, message):
+    text = COMMITTED["ss"].read_text()
+    changed = change(text)
+    assert changed != text
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        liberty.check_default_groups(parse_liberty(changed), "changed.lib")
+
+
+def test_write_views_checks_every_library_it_writes(tmp_path, lef, monkeypatch):
+    render = liberty.render_library
+
+    def lowered(corner, *arguments):
+        text = render(corner, *arguments)
+        if corner != "ss":
+            return text
+        library = parse_liberty(text)
+        entry = entries_at(library, "t_a21oi_1", "C", "cell_rise", 2, 3)
+        return set_entry(text, "t_a21oi_1", "C", None, "cell_rise", 2, 3, 0.5 * entry["(!A * B)"])
+
+    monkeypatch.setattr(liberty, "render_library", lowered)
+    out = tmp_path / "build"
+    results = {corner: {data["cell"]: data for data in both(corner)} for corner in CORNERS}
+    path = liberty.library_path(out, "ss")
+    with pytest.raises(LibertyError, match=re.escape(f"{path}: cell t_a21oi_1 pin C cell_rise at index_1 ")):
+        write_views(results, CELLS, out, ENTRIES, [lef])
+    assert not path.exists()
+
+
+@pytest.mark.parametrize("cell", BUILT)
+def test_committed_libraries_give_a_cell_the_same_groups_at_both_corners(cell):
+    found = {}
+    for corner, path in COMMITTED.items():
+        groups = read_liberty(path).group("cell", cell).group("pin", "Y").groups("timing")
+        found[corner] = sorted((group.attribute("related_pin"), group.attribute("when"), group.attribute("sdf_cond"))
+                               for group in groups if group.attribute("when") is not None)
+    assert found["tt"] == found["ss"]
+    assert len(found["tt"]) == {"us_oa211oi_1": 6, "us_o22ai_1": 10, "us_a211oi_1": 4, "us_nand4_4": 0}[cell]
 
 
 # ----------------------------------------------------------------------
@@ -572,6 +1078,23 @@ REFUSALS = [
     ("vdd_text", _set(["vdd"], "1.2"), "key 'vdd' must be a number"),
     ("pins_list", _set(["pins"], []), "key 'pins' must be an object, got list"),
     ("empty_process", _set(["process"], ""), "key 'process' must be a non-empty string"),
+    ("screening_not_list", _set(["arcs", 0, "screening"], {}), "key 'arcs[0].screening' must be a list"),
+    ("screening_short", _drop(["arcs", 2, "screening", 1]),
+     "key 'arcs[2].screening' must hold one entry per tabulated state (3), got 2"),
+    ("screening_no_high", _drop(["arcs", 2, "screening", 0, "points", "high"]),
+     "key 'arcs[2].screening[0].points.high' is missing"),
+    ("screening_no_fall", _drop(["arcs", 1, "screening", 0, "points", "low", "cell_fall"]),
+     "key 'arcs[1].screening[0].points.low.cell_fall' is missing"),
+    ("screening_text", _set(["arcs", 2, "screening", 2, "points", "high", "cell_rise"], "2.5"),
+     "key 'arcs[2].screening[2].points.high.cell_rise' must be a number"),
+    ("screening_zero", _set(["arcs", 2, "screening", 1, "points", "low", "cell_fall"], 0.0),
+     "key 'arcs[2].screening[1].points.low.cell_fall' must be above zero"),
+    ("screening_other_state", _set(["arcs", 2, "screening", 0, "state"], {"A": 1, "B": 1}),
+     "key 'arcs[2].screening[0].state' {'A': 1, 'B': 1} is not a tabulated state"),
+    ("screening_twice", _set(["arcs", 2, "screening", 1, "state"], {"A": 0, "B": 0}),
+     "key 'arcs[2].screening[1].state' {'A': 0, 'B': 0} is screened twice"),
+    ("state_twice", _set(["arcs", 2, "states", 2, "state"], {"A": 0, "B": 1}),
+     "key 'arcs[2].states[2].state' {'A': 0, 'B': 1} is tabulated twice"),
 ]
 
 

@@ -9,9 +9,11 @@ from pathlib import Path
 
 import pytest
 
+from usefulgatesynth import liberty
 from usefulgatesynth.catalog import load
 from usefulgatesynth.errors import UsefulError
 from usefulgatesynth.expr import output, parse
+from usefulgatesynth.liberty import LibertyError, check_corners, check_specify, parse_liberty, read_liberty
 from usefulgatesynth.verilog import VerilogError, render_verilog, write_verilog
 
 ROOT = Path(__file__).parent.parent
@@ -165,6 +167,24 @@ def _paths(change):
 
 
 @pytest.mark.parametrize("entry, message", [
+    (_paths(lambda paths: paths[0].update(conditions=[{"condition": "(B == 1'b2)", "rise": 0.1, "fall": 0.1}])),
+     "condition \"(B == 1'b2)\" of A is not of the form"),
+    (_paths(lambda paths: paths[0].update(conditions=[{"condition": "B == 1'b1", "rise": 0.1, "fall": 0.1}])),
+     "is not of the form"),
+    (_paths(lambda paths: paths[0].update(conditions=[{"condition": "(A == 1'b1)", "rise": 0.1, "fall": 0.1}])),
+     "condition (A == 1'b1) of A must name other inputs, each once"),
+    (_paths(lambda paths: paths[0].update(conditions=[{"condition": "(E == 1'b1)", "rise": 0.1, "fall": 0.1}])),
+     "must name other inputs"),
+    (_paths(lambda paths: paths[0].update(conditions=[{"condition": "(B == 1'b1 && B == 1'b0)", "rise": 0.1,
+                                                       "fall": 0.1}])), "must name other inputs"),
+    (_paths(lambda paths: paths[0].update(conditions=[{"condition": "(B == 1'b1)", "rise": 0.1, "fall": 0.1}] * 2)),
+     "condition (B == 1'b1) of A is given twice"),
+    (_paths(lambda paths: paths[0].update(conditions=[{"condition": "(B == 1'b1)", "rise": -0.1, "fall": 0.1}])),
+     "specify rise delay of A if (B == 1'b1) must be a number of at least 0, got -0.1"),
+    (_paths(lambda paths: paths[0].update(conditions=[{"condition": "(B == 1'b1)", "rise": 0.1}])),
+     "specify fall delay of A if (B == 1'b1) must be a number"),
+    (_paths(lambda paths: paths[0].update(conditions=["(B == 1'b1)"])), "condition None of A is not of the form"),
+    (_paths(lambda paths: paths[2].update(conditions="(B == 1'b1)")), "the conditions of C must be a list"),
     (_paths(lambda paths: paths.pop()), "specify paths ['A', 'B', 'C'] must name every input"),
     (_paths(lambda paths: paths[3].update(pin="A")), "specify paths ['A', 'B', 'C', 'A'] must name every input"),
     (_paths(lambda paths: paths[3].update(pin="E")), "must name every input"),
@@ -178,3 +198,247 @@ def test_garbled_specify_fails(tmp_path, entry, message):
     with pytest.raises(VerilogError, match=re.escape(message)):
         write_verilog("us_oa211oi_1", "!(D | A & (B | C))", ["A", "B", "C", "D"], tmp_path / "cell.v", entry)
     assert not (tmp_path / "cell.v").exists()
+
+
+# ----------------------------------------------------------------------
+# Conditional paths
+# ----------------------------------------------------------------------
+
+CONDITIONAL = """
+\tspecify
+\t\t// delays from us_gates_typ_1p20V_25C, TIMING_DELAY_7x7ds1 cell_rise and cell_fall at index_1 0.0186 ns and index_2 0.0234 pF
+\t\tif ((B == 1'b1 && C == 1'b0 && D == 1'b0)) (A => Y) = (0.0493, 0.039);
+\t\tif ((B == 1'b1 && C == 1'b1 && D == 1'b0)) (A => Y) = (0.0491, 0.031);
+\t\tifnone (A => Y) = (0.0512345, 0.0401);
+\t\t(B => Y) = (0.06, 0.047);
+\t\t(C => Y) = (0.0585, 0.0466);
+\t\t(D => Y) = (0.0333, 0);
+\tendspecify
+"""
+
+
+def conditional_timing():
+    entry = timing()
+    entry["paths"][0]["conditions"] = [
+        {"condition": "(B == 1'b1 && C == 1'b0 && D == 1'b0)", "rise": 0.0493, "fall": 0.039},
+        {"condition": "(B == 1'b1 && C == 1'b1 && D == 1'b0)", "rise": 0.0491, "fall": 0.031}]
+    return entry
+
+
+def test_conditional_paths_precede_the_ifnone_path():
+    text = render_verilog("us_oa211oi_1", "!(D | A & (B | C))", ["A", "B", "C", "D"], conditional_timing())
+    assert text == PLAIN.replace(");\n\nendmodule", ");\n" + CONDITIONAL + "\nendmodule")
+
+
+def test_conditional_path_sets_the_delay_in_simulation(tmp_path):
+    # A rises under each condition and under a state without one; Y falls after that path's fall delay
+    model = write_verilog("us_oa211oi_1", "!(D | A & (B | C))", ["A", "B", "C", "D"], tmp_path / "cell.v",
+                          conditional_timing())
+    bench = tmp_path / "bench.v"
+    bench.write_text(
+        "`timescale 1ns/1ps\nmodule bench;\n  reg A, B, C, D;\n  wire Y;\n  realtime start;\n"
+        "  us_oa211oi_1 dut (.Y(Y), .A(A), .B(B), .C(C), .D(D));\n"
+        "  task rise_a(input b, input c);\n    begin\n      A = 0; B = b; C = c; D = 0; #5;\n"
+        "      start = $realtime; A = 1;\n      @(negedge Y) $display(\"%b%b %0.3f\", b, c, $realtime - start);\n"
+        "      #5;\n    end\n  endtask\n"
+        "  initial begin\n    rise_a(1, 0);\n    rise_a(1, 1);\n    rise_a(0, 1);\n  end\nendmodule\n")
+    binary = tmp_path / "bench.vvp"
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "iverilog and vvp must be on PATH"
+    subprocess.run([iverilog, "-g2005", "-gspecify", "-o", str(binary), str(model), str(bench)], check=True,
+                   capture_output=True, text=True)
+    run = subprocess.run([vvp, "-n", str(binary)], check=True, capture_output=True, text=True)
+    delays = dict(line.split() for line in run.stdout.splitlines() if re.fullmatch(r"[01]{2} [\d.]+", line))
+    assert delays == {"10": "0.039", "11": "0.031", "01": "0.040"}
+
+
+# ----------------------------------------------------------------------
+# Committed models against the committed typical Liberty
+# ----------------------------------------------------------------------
+
+TYPICAL = ROOT / "lib" / "us_gates_typ_1p20V_25C.lib"
+SLOW = ROOT / "lib" / "us_gates_slow_1p08V_125C.lib"
+COMMITTED = sorted(entry.name for entry in ENTRIES if (ROOT / "verilog" / f"{entry.name}.v").exists()
+                   and (ROOT / "lef" / f"{entry.name}.lef").exists())
+IF_PATH = re.compile(r"^\t\tif \((.*)\) \((\w+) => Y\) = \(([^,]+), ([^)]+)\);$", re.M)
+
+
+def committed_groups(cell):
+    """{pin: {sdf_cond: (cell_rise, cell_fall) at the specify point}} of a cell in the committed Liberty."""
+    library = read_liberty(TYPICAL)
+    groups = {}
+    for group in library.group("cell", cell).group("pin", "Y").groups("timing"):
+        pin = group.attribute("related_pin")
+        conditions = groups.setdefault(pin, {})
+        if group.attribute("when") is not None:
+            rise, fall = (liberty._table(library, group.groups(kind)[0], kind)[2][0][1] for kind in ("cell_rise", "cell_fall"))
+            conditions[group.attribute("sdf_cond")] = (rise, fall)
+    return groups
+
+
+def test_committed_cells_are_present():
+    assert COMMITTED == sorted(["us_oa211oi_1", "us_o22ai_1", "us_a211oi_1", "us_nand4_4"])
+    cells = [group.name for group in read_liberty(TYPICAL).groups("cell")]
+    assert sorted(cells) == COMMITTED
+
+
+@pytest.mark.parametrize("cell", COMMITTED)
+def test_committed_conditional_paths_are_the_sdf_conds_of_the_liberty(cell):
+    text = (ROOT / "verilog" / f"{cell}.v").read_text()
+    groups = committed_groups(cell)
+    paths = {}
+    for condition, pin, rise, fall in IF_PATH.findall(text):
+        paths.setdefault(pin, {})[condition] = (float(rise), float(fall))
+    for pin, conditions in groups.items():
+        assert set(paths.get(pin, {})) == set(conditions), pin
+        for condition, delays in conditions.items():
+            assert paths[pin][condition] == delays, (pin, condition)
+        assert (f"\t\tifnone ({pin} => Y)" in text) == bool(conditions), pin
+    assert set(paths) <= set(groups)
+    check_specify(text, read_liberty(TYPICAL), cell, str(ROOT / "verilog" / f"{cell}.v"))
+    check_corners(text, {"tt": (read_liberty(TYPICAL), str(TYPICAL)), "ss": (read_liberty(SLOW), str(SLOW))}, cell,
+                  str(ROOT / "verilog" / f"{cell}.v"))
+
+
+def test_committed_liberty_has_conditional_groups():
+    assert "(B == 1'b1 && C == 1'b1 && D == 1'b0)" in committed_groups("us_oa211oi_1")["A"]
+
+
+@pytest.mark.parametrize("cell", COMMITTED)
+def test_committed_model_simulates_its_function_with_specify(tmp_path, cell):
+    entry = next(entry for entry in ENTRIES if entry.name == cell)
+    inputs = list(entry.inputs)
+    table = simulate(cell, inputs, ROOT / "verilog" / f"{cell}.v", tmp_path, options=["-gspecify"])
+    tree = parse(entry.expression)
+    assert len(table) == 2 ** len(inputs)
+    for index, bits in enumerate(itertools.product((False, True), repeat=len(inputs))):
+        assert table[index] == ("1" if output(tree, dict(zip(inputs, bits))) else "0"), f"{cell} at {bits}"
+
+
+def _first_conditional(text):
+    match = IF_PATH.search(text)
+    assert match, "the model has no conditional path"
+    return match
+
+
+def _drop_conditional(text):
+    match = _first_conditional(text)
+    return text.replace(match.group(0) + "\n", "", 1), match.group(2), match.group(1)
+
+
+def _change_conditional_delay(text):
+    match = _first_conditional(text)
+    changed = match.group(0).replace(f"= ({match.group(3)},", f"= ({float(match.group(3)) * 1.01:.6g},")
+    return text.replace(match.group(0), changed, 1), match.group(2), match.group(1)
+
+
+def _change_ifnone_delay(text):
+    match = re.search(r"^\t\tifnone \((\w+) => Y\) = \(([^,]+), ([^)]+)\);$", text, re.M)
+    changed = match.group(0).replace(f", {match.group(3)});", f", {float(match.group(3)) + 0.001:.6g});")
+    return text.replace(match.group(0), changed, 1), match.group(1), "default"
+
+
+def _extra_conditional(text):
+    match = _first_conditional(text)
+    extra = match.group(0).replace(match.group(1), "(B == 1'b0 && C == 1'b0 && D == 1'b0)")
+    return text.replace(match.group(0), match.group(0) + "\n" + extra, 1), match.group(2), "(B == 1'b0 && C == 1'b0 && D == 1'b0)"
+
+
+def _plain_for_ifnone(text):
+    match = re.search(r"^\t\tifnone \((\w+) => Y\)", text, re.M)
+    return text.replace("\t\tifnone (", "\t\t(", 1), match.group(1), "default path is plain"
+
+
+def _condition_text(text):
+    match = _first_conditional(text)
+    changed = match.group(0).replace(" && ", "&&", 1)
+    return text.replace(match.group(0), changed, 1), match.group(2), match.group(1)
+
+
+@pytest.mark.parametrize("change", [_drop_conditional, _change_conditional_delay, _change_ifnone_delay,
+                                    _extra_conditional, _plain_for_ifnone, _condition_text])
+def test_changed_copy_of_a_committed_model_fails_the_check(tmp_path, change):
+    original = (ROOT / "verilog" / "us_oa211oi_1.v").read_text()
+    text, pin, what = change(original)
+    assert text != original
+    copy = tmp_path / "us_oa211oi_1.v"
+    copy.write_text(text)
+    with pytest.raises(LibertyError) as refusal:
+        check_specify(copy.read_text(), read_liberty(TYPICAL), "us_oa211oi_1", str(copy))
+    message = str(refusal.value)
+    assert message.startswith(f"{copy}: cell us_oa211oi_1 pin {pin}"), message
+    assert what in message
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("\tspecify\n", "\n", "has 0 specify blocks, not one"),
+    ("(B => Y) = (", "(B => Y) = (0.1 + ", "cannot read the specify statement"),
+    ("(B => Y)", "(B *> Y)", "cannot read the specify statement"),
+    ("(B => Y) = (", "(B => Z) = (", "cell us_oa211oi_1 pin B: path to Z, not Y"),
+    ("(C => Y)", "(E => Y)", "cell us_oa211oi_1 pin C: no specify path"),
+    ("module us_oa211oi_1 ", "module us_other_1 ", "no module us_oa211oi_1"),
+])
+def test_garbled_committed_model_fails_the_check(old, new, message):
+    original = (ROOT / "verilog" / "us_oa211oi_1.v").read_text()
+    assert old in original
+    with pytest.raises(LibertyError, match=re.escape(message)):
+        check_specify(original.replace(old, new, 1), read_liberty(TYPICAL), "us_oa211oi_1", "changed.v")
+
+
+# ----------------------------------------------------------------------
+# Committed models against the slow Liberty
+# ----------------------------------------------------------------------
+
+SLOW_GROUP = """      timing () {
+        related_pin : "A";
+        sdf_cond : "(B == 1'b1 && C == 1'b1 && D == 1'b0)";"""
+
+
+def _slow_group(text):
+    start = text.index(SLOW_GROUP)
+    end = text.index("\n      }\n", start) + len("\n      }\n")
+    return start, end
+
+
+def _extra_slow_group(text):
+    start, end = _slow_group(text)
+    extra = (text[start:end].replace("(B == 1'b1 && C == 1'b1 && D == 1'b0)", "(B == 1'b0 && C == 1'b1 && D == 1'b0)")
+             .replace('when : "(B * C * !D)"', 'when : "(!B * C * !D)"'))
+    assert extra != text[start:end]
+    return text[:start] + extra + text[start:], ("changed.lib has a timing group with this sdf_cond and Verilog no "
+                                                 "conditional path", "(B == 1'b0 && C == 1'b1 && D == 1'b0)")
+
+
+def _missing_slow_group(text):
+    start, end = _slow_group(text)
+    return text[:start] + text[end:], ("Verilog has a conditional path and changed.lib no timing group",
+                                       "(B == 1'b1 && C == 1'b1 && D == 1'b0)")
+
+
+@pytest.mark.parametrize("change", [_extra_slow_group, _missing_slow_group], ids=["extra_group", "missing_group"])
+def test_copy_of_the_slow_library_with_other_groups_fails(change):
+    original = SLOW.read_text()
+    text, (problem, condition) = change(original)
+    changed = parse_liberty(text, "changed.lib")
+    model = (ROOT / "verilog" / "us_oa211oi_1.v").read_text()
+    typical = (read_liberty(TYPICAL), str(TYPICAL))
+    check_corners(model, {"tt": typical, "ss": (read_liberty(SLOW), str(SLOW))}, "us_oa211oi_1", "model.v")
+    with pytest.raises(LibertyError) as refusal:
+        check_corners(model, {"tt": typical, "ss": (changed, "changed.lib")}, "us_oa211oi_1", "model.v")
+    message = str(refusal.value)
+    assert message.startswith(f"model.v: cell us_oa211oi_1 pin A condition {condition}: "), message
+    assert problem in message
+
+
+def test_corner_check_without_the_typical_library_fails():
+    model = (ROOT / "verilog" / "us_oa211oi_1.v").read_text()
+    with pytest.raises(LibertyError, match="model.v: cell us_oa211oi_1: no tt library"):
+        check_corners(model, {"ss": (read_liberty(SLOW), str(SLOW))}, "us_oa211oi_1", "model.v")
+
+
+def test_corner_check_of_a_cell_missing_from_the_slow_library_fails():
+    text = SLOW.read_text().replace("cell (us_oa211oi_1)", "cell (us_other_1)", 1)
+    model = (ROOT / "verilog" / "us_oa211oi_1.v").read_text()
+    with pytest.raises(LibertyError, match="changed.lib has no cell us_oa211oi_1"):
+        check_corners(model, {"tt": (read_liberty(TYPICAL), str(TYPICAL)), "ss": (parse_liberty(text), "changed.lib")},
+                      "us_oa211oi_1", "model.v")

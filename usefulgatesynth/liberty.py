@@ -67,6 +67,15 @@ RUN_KEYS     = ("planned", "done", "screening")
 # relative tolerance when index values are compared with the kit's
 INDEX_TOLERANCE = 1e-9
 
+# A side state gets a timing group of its own when its cell_rise or cell_fall
+# lies more than this under the slowest, at a screened point or a table point.
+STATE_MARGIN    = 0.05
+SCREEN_POINTS   = ("low", "high")
+STATE_DELAYS    = ("cell_rise", "cell_fall")
+
+# relative slack of the default group over the groups with a when
+BOUND_TOLERANCE = 1e-9
+
 
 class LibertyError(UsefulError):
     """A Liberty file that cannot be read or written."""
@@ -296,13 +305,12 @@ def point_figures(library: Group, cell: str, where: str) -> list[dict]:
         place = f"{where} cell {cell} pin {pin.name}"
         timing = _unconditional(output_pin.groups("timing"), pin.name, "timing", place)
         power = _unconditional(output_pin.groups("internal_power"), pin.name, "internal_power", place)
-        row = {"pin": pin.name, "templates": {}}
+        row = {"pin": pin.name}
         for kind in DELAY_TABLES:
             tables = timing.groups(kind)
             if len(tables) != 1:
                 raise LibertyError(f"{place}: expected one {kind} table")
             row[kind] = _at_point(library, tables[0], place)
-            row["templates"][kind] = tables[0].name
         energy = 0.0
         for kind in POWER_TABLES:
             tables = power.groups(kind)
@@ -318,20 +326,220 @@ def point_figures(library: Group, cell: str, where: str) -> list[dict]:
     return figures
 
 
+def _point_delays(library: Group, group: Group, place: str):
+    """Rise and fall delay of a timing group at the specify point, and the templates read."""
+    delays, templates = {}, set()
+    for edge in ("rise", "fall"):
+        tables = group.groups(f"cell_{edge}")
+        if len(tables) != 1:
+            raise LibertyError(f"{place}: expected one cell_{edge} table")
+        delays[edge] = _at_point(library, tables[0], place)
+        templates.add(tables[0].name)
+    return delays, templates
+
+
+def specify_paths(library: Group, cell: str, where: str):
+    """Every input's delays at the specify point, the default and one per sdf_cond, and the templates used."""
+    inputs, output_pin = _cell_pins(library, cell, where)
+    timings = output_pin.groups("timing")
+    paths, templates = [], set()
+    for pin in inputs:
+        place = f"{where} cell {cell} pin {pin.name}"
+        delays, used = _point_delays(library, _unconditional(timings, pin.name, "timing", place), place)
+        templates |= used
+        conditions = []
+        for group in timings:
+            if group.attribute("related_pin") != pin.name or group.attribute("when") is None:
+                continue
+            condition = group.attribute("sdf_cond")
+            if condition is None:
+                raise LibertyError(f"{place}: the timing group when {group.attribute('when')} has no sdf_cond")
+            if any(branch["condition"] == condition for branch in conditions):
+                raise LibertyError(f"{place} condition {condition}: more than one timing group has this sdf_cond")
+            branch, used = _point_delays(library, group, f"{place} condition {condition}")
+            templates |= used
+            conditions.append({"condition": condition, **branch})
+        paths.append({"pin": pin.name, **delays, "conditions": conditions})
+    return paths, templates
+
+
 def specify_timing(library: Group, cell: str, where: str) -> dict:
-    """The specify entry of a cell from the default groups of a library."""
-    figures = point_figures(library, cell, where)
-    templates = sorted({row["templates"][kind] for row in figures for kind in ("cell_rise", "cell_fall")})
+    """The specify entry of a cell from the timing groups of a library."""
+    paths, templates = specify_paths(library, cell, where)
     if len(templates) != 1:
-        raise LibertyError(f"{where}: the timing tables of {cell} use the templates {templates}, not one")
+        raise LibertyError(f"{where}: the timing tables of {cell} use the templates {sorted(templates)}, not one")
     return {
         "library": library.name,
-        "template": templates[0],
+        "template": next(iter(templates)),
         "index_1": SPECIFY_TRANSITION[1],
         "index_2": SPECIFY_LOAD[1],
-        "paths": [{"pin": row["pin"], "rise": row["cell_rise"], "fall": row["cell_fall"]}
-                  for row in figures],
+        "paths": paths,
     }
+
+
+# ======================================================================
+# Specify paths against Liberty
+# ======================================================================
+
+SPECIFY_PATH = re.compile(
+    r"(?:(?P<kind>ifnone|if)\s*(?:\((?P<condition>.*)\))?\s*)?"
+    r"\(\s*(?P<pin>\w+)\s*=>\s*(?P<output>\w+)\s*\)\s*=\s*"
+    r"\(\s*(?P<rise>[^,()\s]+)\s*,\s*(?P<fall>[^,()\s]+)\s*\)", re.S)
+
+
+def verilog_paths(text: str, cell: str, where: str) -> dict:
+    """Specify paths of a model by input: {pin: {"conditions": {text: (rise, fall)}, "ifnone": ..., "plain": ...}}."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
+    module = re.search(rf"\bmodule\s+{re.escape(cell)}\b(.*?)\bendmodule\b", text, re.S)
+    if module is None:
+        raise LibertyError(f"{where}: no module {cell}")
+    blocks = re.findall(r"\bspecify\b(.*?)\bendspecify\b", module.group(1), re.S)
+    if len(blocks) != 1:
+        raise LibertyError(f"{where}: module {cell} has {len(blocks)} specify blocks, not one")
+
+    paths = {}
+    for statement in filter(None, (" ".join(part.split()) for part in blocks[0].split(";"))):
+        match = SPECIFY_PATH.fullmatch(statement)
+        if match is None or (match["kind"] == "if") != (match["condition"] is not None):
+            raise LibertyError(f"{where}: cannot read the specify statement '{statement}' of {cell}")
+        pin = match["pin"]
+        if match["output"] != OUTPUT:
+            raise LibertyError(f"{where}: cell {cell} pin {pin}: path to {match['output']}, not {OUTPUT}")
+        try:
+            delays = (float(match["rise"]), float(match["fall"]))
+        except ValueError:
+            raise LibertyError(f"{where}: cannot read the delays of '{statement}' of {cell}") from None
+        found = paths.setdefault(pin, {"conditions": {}, "ifnone": None, "plain": None})
+        kind = match["kind"] or "plain"
+        if kind == "if":
+            condition = match["condition"].strip()
+            if condition in found["conditions"]:
+                raise LibertyError(f"{where}: cell {cell} pin {pin} condition {condition}: two conditional paths")
+            found["conditions"][condition] = delays
+        elif found[kind] is not None:
+            raise LibertyError(f"{where}: cell {cell} pin {pin}: two {kind} paths")
+        else:
+            found[kind] = delays
+    return paths
+
+
+def _same_delays(model, liberty_delays, place):
+    for given, edge in zip(model, ("rise", "fall")):
+        if float("%.6g" % given) != float("%.6g" % liberty_delays[edge]):
+            raise LibertyError(f"{place}: Verilog {edge} delay {given:g} differs from Liberty cell_{edge} "
+                               f"{liberty_delays[edge]:g} at index_1 {SPECIFY_TRANSITION[1]} ns and "
+                               f"index_2 {SPECIFY_LOAD[1]} pF")
+
+
+def check_specify(text: str, library: Group, cell: str, where: str, library_where: str = "") -> None:
+    """Refuse a model whose specify paths differ from the cell's timing groups in a library."""
+    model = verilog_paths(text, cell, where)
+    paths, _ = specify_paths(library, cell, library_where or library.name)
+    for path in paths:
+        pin = path["pin"]
+        place = f"{where}: cell {cell} pin {pin}"
+        found = model.pop(pin, None)
+        if found is None:
+            raise LibertyError(f"{place}: no specify path")
+
+        # conditional paths
+        wanted = {branch["condition"]: branch for branch in path["conditions"]}
+        for condition in sorted(wanted.keys() - found["conditions"].keys()):
+            raise LibertyError(f"{place} condition {condition}: Liberty has a timing group with this sdf_cond "
+                               f"and Verilog no conditional path")
+        for condition in sorted(found["conditions"].keys() - wanted.keys()):
+            raise LibertyError(f"{place} condition {condition}: Verilog has a conditional path and Liberty "
+                               f"no timing group with this sdf_cond")
+        for condition, branch in wanted.items():
+            _same_delays(found["conditions"][condition], branch, f"{place} condition {condition}")
+
+        # default path
+        default, other = ("ifnone", "plain") if wanted else ("plain", "ifnone")
+        if found[other] is not None:
+            raise LibertyError(f"{place}: the default path is {other} in Verilog and must be {default}, because "
+                               f"Liberty has {len(wanted)} timing groups with a when")
+        if found[default] is None:
+            raise LibertyError(f"{place}: Verilog has no {default} path for the default timing group")
+        _same_delays(found[default], path, f"{place} default")
+    if model:
+        raise LibertyError(f"{where}: cell {cell} pin {sorted(model)[0]}: specify path of a pin without Liberty timing")
+
+
+def check_corners(text: str, libraries, cell: str, where: str) -> None:
+    """Refuse a model that differs from the typical library, or whose conditions differ from any corner's sdf_conds.
+
+    libraries maps a corner to (library, where) for every library holding the cell.
+    """
+    if TYPICAL not in libraries:
+        raise LibertyError(f"{where}: cell {cell}: no {TYPICAL} library to take the specify delays from")
+    typical, typical_where = libraries[TYPICAL]
+    check_specify(text, typical, cell, where, typical_where)
+
+    model = verilog_paths(text, cell, where)
+    for library, library_where in libraries.values():
+        paths, _ = specify_paths(library, cell, library_where)
+        for path in paths:
+            place = f"{where}: cell {cell} pin {path['pin']}"
+            found = model.get(path["pin"])
+            if found is None:
+                raise LibertyError(f"{place}: no specify path, and {library_where} times this pin")
+            wanted = {branch["condition"] for branch in path["conditions"]}
+            for condition in sorted(wanted - found["conditions"].keys()):
+                raise LibertyError(f"{place} condition {condition}: {library_where} has a timing group with this "
+                                   f"sdf_cond and Verilog no conditional path")
+            for condition in sorted(found["conditions"].keys() - wanted):
+                raise LibertyError(f"{place} condition {condition}: Verilog has a conditional path and "
+                                   f"{library_where} no timing group with this sdf_cond")
+
+
+# ======================================================================
+# Default groups against the groups with a when
+# ======================================================================
+
+def _delay_table(library: Group, group: Group, kind: str, place: str):
+    tables = group.groups(kind)
+    if len(tables) != 1:
+        raise LibertyError(f"{place}: expected one {kind} table, found {len(tables)}")
+    return _table(library, tables[0], place)
+
+
+def check_default_groups(library: Group, where: str) -> int:
+    """Refuse a library whose default timing group lies under a group with a when of the same pin.
+
+    Every delay and transition table is compared point by point. Returns
+    the number of groups with a when that were compared.
+    """
+    compared = 0
+    for cell in library.groups("cell"):
+        for output_pin in (pin for pin in cell.groups("pin") if pin.attribute("direction") == "output"):
+            timings = output_pin.groups("timing")
+            conditional = [group for group in timings if group.attribute("when") is not None]
+            for group in conditional:
+                if group.attribute("related_pin") is None:
+                    raise LibertyError(f"{where}: cell {cell.name} pin {output_pin.name}: the timing group when "
+                                       f"{group.attribute('when')} has no related_pin")
+            for pin in dict.fromkeys(group.attribute("related_pin") for group in conditional):
+                place = f"{where}: cell {cell.name} pin {pin}"
+                default = _unconditional(timings, pin, "timing", place)
+                bounds = {kind: _delay_table(library, default, kind, f"{place} default") for kind in DELAY_TABLES}
+                for group in (group for group in conditional if group.attribute("related_pin") == pin):
+                    when = group.attribute("when")
+                    for kind, (index_1, index_2, bound) in bounds.items():
+                        group_1, group_2, values = _delay_table(library, group, kind, f"{place} when {when}")
+                        if (len(group_1) != len(index_1) or len(group_2) != len(index_2)
+                                or not all(map(_close, group_1 + group_2, index_1 + index_2))):
+                            raise LibertyError(f"{place} {kind}: the group when {when} has other indexes than "
+                                               f"the default group")
+                        for row, column in ((row, column) for row in range(len(index_1))
+                                            for column in range(len(index_2))):
+                            least, value = bound[row][column], values[row][column]
+                            if least < value and not math.isclose(least, value, rel_tol=BOUND_TOLERANCE):
+                                raise LibertyError(
+                                    f"{place} {kind} at index_1 {index_1[row]:g} ns and index_2 {index_2[column]:g} "
+                                    f"pF ([{row}][{column}]): the default group's {least} is under {value} of "
+                                    f"the group when {when}")
+                    compared += 1
+    return compared
 
 
 def datasheet_timing(library_path, cell: str, kit_library_path, nearest: str) -> dict:
@@ -517,8 +725,6 @@ def _check_arc(check, arc, pin, inputs, tree, key):
         check.fail(f"{key}.pin", f"must be {pin} (arcs in input order), got {arc['pin']!r}")
     if arc["sense"] != "negative_unate":
         check.fail(f"{key}.sense", f"must be 'negative_unate', got {arc['sense']!r}")
-    if not isinstance(arc["screening"], list):
-        check.fail(f"{key}.screening", "must be a list")
     sides = [name for name in inputs if name != pin]
     states = arc["states"]
     if not isinstance(states, list) or not states:
@@ -532,6 +738,28 @@ def _check_arc(check, arc, pin, inputs, tree, key):
             check.fail(f"{place}.state", f"{state} does not sensitise {pin}")
         for table in STATE_TABLES:
             check.table(entry[table], f"{place}.{table}")
+        if any(entry["state"] == other["state"] for other in states[:number]):
+            check.fail(f"{place}.state", f"{state} is tabulated twice")
+
+    # screening, one entry per tabulated state
+    screening = arc["screening"]
+    if not isinstance(screening, list):
+        check.fail(f"{key}.screening", "must be a list")
+    for number, entry in enumerate(screening):
+        place = f"{key}.screening[{number}]"
+        check.keys(entry, ("state", "points"), place)
+        state = check.state(entry["state"], sides, f"{place}.state")
+        if not any(state == other["state"] for other in states):
+            check.fail(f"{place}.state", f"{state} is not a tabulated state")
+        if any(state == other["state"] for other in screening[:number]):
+            check.fail(f"{place}.state", f"{state} is screened twice")
+        check.keys(entry["points"], SCREEN_POINTS, f"{place}.points")
+        for point in SCREEN_POINTS:
+            check.keys(entry["points"][point], DELAY_TABLES, f"{place}.points.{point}")
+            for figure in DELAY_TABLES:
+                check.number(entry["points"][point][figure], f"{place}.points.{point}.{figure}", positive=True)
+    if len(screening) != len(states):
+        check.fail(f"{key}.screening", f"must hold one entry per tabulated state ({len(states)}), got {len(screening)}")
 
     default = arc["default"]
     # The default group holds the greatest delay and, apart, the greatest transition
@@ -608,6 +836,63 @@ def _when(state, inputs) -> str:
     return "&".join(name if state[name] else f"!{name}" for name in inputs)
 
 
+def when_expression(state, inputs) -> str:
+    """Liberty when of a side state in the kit's form, such as (A1 * !A2)."""
+    return "(" + " * ".join(name if state[name] else f"!{name}" for name in inputs if name in state) + ")"
+
+
+def sdf_condition(state, inputs) -> str:
+    """sdf_cond of a side state in the kit's form, such as (A1 == 1'b1 && A2 == 1'b0)."""
+    return "(" + " && ".join(f"{name} == 1'b{state[name]}" for name in inputs if name in state) + ")"
+
+
+def _under_margin(value, greatest) -> bool:
+    # The margin is a share of the greatest's size, because a slow ramp into a
+    # light load can give a negative delay (us_nand4_4, A falling at [6][0]).
+    # A state exactly at the margin keeps to the default group, whatever the rounding.
+    floor = greatest - STATE_MARGIN * abs(greatest)
+    return value < floor and not math.isclose(value, floor, rel_tol=INDEX_TOLERANCE)
+
+
+def faster_states(arc) -> list[dict]:
+    """Side states of an arc more than STATE_MARGIN faster than the slowest, in the order tabulated.
+
+    A state counts at either screened point and at every point of its cell_rise
+    and cell_fall tables, each against the greatest over the arc's states there.
+    """
+    screening, states = arc["screening"], arc["states"]
+    chosen = []
+    for entry in states:
+        screened = [other for other in screening if other["state"] == entry["state"]]
+        if len(screened) != 1:
+            raise LibertyError(f"arc of {arc['pin']}: state {entry['state']} is screened {len(screened)} times, "
+                               f"not once")
+        points = screened[0]["points"]
+        faster = any(_under_margin(points[point][edge], max(other["points"][point][edge] for other in screening))
+                     for point in SCREEN_POINTS for edge in STATE_DELAYS)
+        faster = faster or any(
+            _under_margin(entry[edge][row][column], max(other[edge][row][column] for other in states))
+            for edge in STATE_DELAYS for row in range(SIZE) for column in range(SIZE))
+        if faster:
+            chosen.append(entry["state"])
+    return chosen
+
+
+def group_states(results) -> dict[str, dict[str, list[dict]]]:
+    """Side states with a timing group of their own, {cell: {pin: [state]}}, over the results of every corner.
+
+    Each corner's choice is added to the others', so that every library
+    carries the same groups and the one Verilog model fits each of them.
+    """
+    groups = {}
+    for result in results:
+        by_pin = groups.setdefault(result["cell"], {})
+        for arc in result["arcs"]:
+            chosen = by_pin.setdefault(arc["pin"], [])
+            chosen += [state for state in faster_states(arc) if state not in chosen]
+    return groups
+
+
 def _close(value, reference) -> bool:
     return math.isclose(value, reference, rel_tol=INDEX_TOLERANCE)
 
@@ -633,7 +918,7 @@ def _check_against_kit(result, kit: Group, corner: str, kit_path: str):
                 raise LibertyError(f"{where}: {key} {result[key]} differs from the kit's {name} {key} {reference}")
 
 
-def _cell_lines(result, area) -> list[str]:
+def _cell_lines(result, area, groups) -> list[str]:
     inputs = result["inputs"]
     index_1, index_2 = result["index_1"], result["index_2"]
     lines = [f"  cell ({result['cell']}) {{",
@@ -665,6 +950,25 @@ def _cell_lines(result, area) -> list[str]:
               f"      max_capacitance : {_number(index_2[-1])};",
               f"      min_capacitance : {_number(index_2[0])};"]
     for arc in result["arcs"]:
+        # groups of the faster states, then the default, as the kit writes them
+        faster = groups.get(arc["pin"])
+        if faster is None:
+            raise LibertyError(f"{result['cell']} at {result['corner']} pin {arc['pin']}: no choice of timing groups")
+        tabulated = [entry["state"] for entry in arc["states"]]
+        for state in faster:
+            if state not in tabulated:
+                raise LibertyError(f"{result['cell']} at {result['corner']} pin {arc['pin']}: state {state} has a "
+                                   f"timing group at another corner and is not tabulated at this one")
+        for entry in (entry for entry in arc["states"] if entry["state"] in faster):
+            lines += ["      timing () {",
+                      f'        related_pin : "{arc["pin"]}";',
+                      f'        sdf_cond : "{sdf_condition(entry["state"], inputs)}";',
+                      f"        timing_sense : {arc['sense']};",
+                      "        timing_type : combinational;",
+                      f'        when : "{when_expression(entry["state"], inputs)}";']
+            for kind in DELAY_TABLES:
+                lines += _write_table(kind, DELAY_TEMPLATE, index_1, index_2, entry[kind], " " * 8)
+            lines.append("      }")
         lines += ["      timing () {",
                   f'        related_pin : "{arc["pin"]}";',
                   f"        timing_sense : {arc['sense']};",
@@ -681,14 +985,20 @@ def _cell_lines(result, area) -> list[str]:
     return lines
 
 
-def render_library(corner_name: str, results, kit_liberty, lef_paths) -> str:
-    """Liberty text of one corner holding the given results in their order."""
+def render_library(corner_name: str, results, kit_liberty, lef_paths, groups=None) -> str:
+    """Liberty text of one corner holding the given results in their order.
+
+    groups is the choice of group_states over every corner written; it
+    defaults to the choice over the results given.
+    """
     if corner_name not in LIBRARIES:
         raise LibertyError(f"corner '{corner_name}' has no Liberty; the corners are {', '.join(LIBRARIES)}")
     name = LIBRARIES[corner_name][0]
     results = list(results)
     if not results:
         raise LibertyError(f"{name}: no characterised cell to write")
+    if groups is None:
+        groups = group_states(results)
     kit = read_liberty(kit_liberty)
     lef_paths = list(lef_paths)
     macros = {}
@@ -725,7 +1035,9 @@ def render_library(corner_name: str, results, kit_liberty, lef_paths) -> str:
         size = macros.get(result["cell"], {}).get("size")
         if size is None:
             raise LibertyError(f"no LEF of {', '.join(map(str, lef_paths))} has MACRO {result['cell']} with a SIZE")
-        lines += _cell_lines(result, size[0] * size[1])
+        if result["cell"] not in groups:
+            raise LibertyError(f"{name}: no choice of timing groups for {result['cell']}")
+        lines += _cell_lines(result, size[0] * size[1], groups[result["cell"]])
     lines.append("}")
     return "\n".join(lines) + "\n"
 
@@ -747,7 +1059,9 @@ def write_views(results_by_corner, cells=None, out="build", entries=None, lef_pa
 
     results_by_corner maps a corner to {cell: result, result path or None}. A
     requested cell without a result is left out of that corner's library and
-    reported. lef_paths defaults to out/lef/CELL.lef of the written cells.
+    reported. The timing groups of a cell are chosen once over every corner
+    given, so that each library carries the same ones. lef_paths defaults to
+    out/lef/CELL.lef of the written cells.
     """
     out = Path(out)
     entries = catalog.load(CATALOG) if entries is None else list(entries)
@@ -764,9 +1078,9 @@ def write_views(results_by_corner, cells=None, out="build", entries=None, lef_pa
     by_name = {entry.name: entry for entry in entries}
 
     report = {"libraries": {}, "verilog": [], "datasheets": [], "missing": {}}
-    texts = {}
+    chosen_by_corner = {}
     for corner in (name for name in LIBRARIES if name in results_by_corner):
-        chosen = []
+        chosen = chosen_by_corner.setdefault(corner, [])
         for cell in cells:
             result = results_by_corner[corner].get(cell)
             if result is None:
@@ -782,26 +1096,35 @@ def write_views(results_by_corner, cells=None, out="build", entries=None, lef_pa
                 raise LibertyError(f"result of {cell} at {corner}: function {result['function']} and inputs "
                                    f"{result['inputs']} differ from the catalogue's")
             chosen.append(result)
+
+    # one choice of groups for every corner
+    groups = group_states(result for chosen in chosen_by_corner.values() for result in chosen)
+    libraries = {}
+    for corner, chosen in chosen_by_corner.items():
         if not chosen:
             print(f"liberty: no cell has a result at {corner}, so {library_path(out, corner)} is not written",
                   file=sys.stderr)
             continue
         lefs = lef_paths if lef_paths is not None else [out / "lef" / f"{result['cell']}.lef" for result in chosen]
-        text = render_library(corner, chosen, kit_liberty(corner), lefs)
+        text = render_library(corner, chosen, kit_liberty(corner), lefs, groups)
         path = library_path(out, corner)
+        library = parse_liberty(text, str(path))
+        check_default_groups(library, str(path))
         write_text(path, text)
         report["libraries"][corner] = path
-        texts[corner] = (text, [result["cell"] for result in chosen])
+        libraries[corner] = (library, [result["cell"] for result in chosen])
 
-    # Verilog with specify from the typical library
-    if TYPICAL in texts:
-        text, written = texts[TYPICAL]
+    # Verilog with specify from the typical library, its conditions checked at every corner
+    if TYPICAL in libraries:
+        library, written = libraries[TYPICAL]
         where = str(report["libraries"][TYPICAL])
-        library = parse_liberty(text, where)
         for cell in written:
             entry = by_name[cell]
             model = render_verilog(cell, entry.expression, entry.inputs, specify_timing(library, cell, where))
             path = out / "verilog" / f"{cell}.v"
+            check_corners(model, {corner: (other, str(report["libraries"][corner]))
+                                  for corner, (other, holding) in libraries.items() if cell in holding},
+                          cell, str(path))
             write_text(path, model)
             report["verilog"].append(path)
 

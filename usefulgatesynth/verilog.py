@@ -13,8 +13,9 @@ from usefulgatesynth.errors import UsefulError
 from usefulgatesynth.expr import parse, render
 from usefulgatesynth.networks import OUTPUT
 
-TEMPLATES = Path(__file__).parent / "templates"
+TEMPLATES  = Path(__file__).parent / "templates"
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+CONDITION  = re.compile(r"\(([A-Za-z_]\w* == 1'b[01])( && [A-Za-z_]\w* == 1'b[01])*\)")
 
 
 class VerilogError(UsefulError):
@@ -33,15 +34,34 @@ def specify_block(name: str, inputs, timing) -> dict:
         raise VerilogError(f"{name}: specify paths {pins} must name every input {list(inputs)} once")
     rows = []
     for path in paths:
-        delays = []
-        for edge in ("rise", "fall"):
-            value = path.get(edge)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
-                raise VerilogError(f"{name}: specify {edge} delay of {path['pin']} must be a number of at "
-                                   f"least 0, got {value!r}")
-            delays.append("%.6g" % value)
-        rows.append({"pin": path["pin"], "rise": delays[0], "fall": delays[1]})
+        pin = path["pin"]
+        branches = path.get("conditions", [])
+        if not isinstance(branches, list):
+            raise VerilogError(f"{name}: the conditions of {pin} must be a list, got {branches!r}")
+        conditions = []
+        for branch in branches:
+            condition = branch.get("condition") if isinstance(branch, dict) else None
+            if not isinstance(condition, str) or not CONDITION.fullmatch(condition):
+                raise VerilogError(f"{name}: condition {condition!r} of {pin} is not of the form "
+                                   f"(A1 == 1'b1 && A2 == 1'b0)")
+            names = re.findall(r"(\w+) ==", condition)
+            if pin in names or not set(names) <= set(inputs) or len(set(names)) != len(names):
+                raise VerilogError(f"{name}: condition {condition} of {pin} must name other inputs, each once")
+            if any(condition == other["condition"] for other in conditions):
+                raise VerilogError(f"{name}: condition {condition} of {pin} is given twice")
+            conditions.append({"condition": condition, **_delays(name, f"{pin} if {condition}", branch)})
+        rows.append({"pin": pin, **_delays(name, pin, path), "conditions": conditions})
     return {**header, "paths": rows}
+
+
+def _delays(name, what, path) -> dict:
+    delays = {}
+    for edge in ("rise", "fall"):
+        value = path.get(edge)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise VerilogError(f"{name}: specify {edge} delay of {what} must be a number of at least 0, got {value!r}")
+        delays[edge] = "%.6g" % value
+    return delays
 
 
 def render_verilog(name: str, expression: str, inputs, timing=None) -> str:

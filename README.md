@@ -98,7 +98,7 @@ Bad input is refused with a message and exit status 2 before anything is written
 
 ### 3.5 Characterisation
 
-`make lib` extracts the built cells with `signoff extract` (with wire resistance, `parasitics = "rc"`) and runs `usefulgatesynth characterise`, which simulates them in ngspice at the corners of the locked limits file and writes `build/lib/us_gates_typ_1p20V_25C.lib` and `build/lib/us_gates_slow_1p08V_125C.lib`. It then rewrites each cell's Verilog with a `specify` block and its datasheet with a timing section, both read from the typical Liberty. The table indexes, thresholds and units are read from the kit's Liberty of the same corner, and the model lines are the ones `signoff` uses. One ngspice run simulates one row of one input's tables, with seven copies of the cell for every side state that sensitises the input, and runs go to a pool of `--jobs` workers (`JOBS`, default the core count), each in its own folder under `build/char/`. A cell whose run or measure fails is left out of the Liberty with its deck and log named, and the command exits 1 unless `signoff/pending` already lists it under the liberty and arcs rows. `doc/characterisation.md` gives the method's figures and times.
+`make lib` extracts the built cells with `signoff extract` (with wire resistance, `parasitics = "rc"`) and runs `usefulgatesynth characterise`, which simulates them in ngspice at the corners of the locked limits file and writes `build/lib/us_gates_typ_1p20V_25C.lib` and `build/lib/us_gates_slow_1p08V_125C.lib`. Each input has a default timing group of its slowest states and a group of its own, with `when` and `sdf_cond`, for every side state more than 5% faster. It then rewrites each cell's Verilog with a `specify` block, whose conditional paths match those groups, and its datasheet with a timing section, both read from the typical Liberty. The table indexes, thresholds and units are read from the kit's Liberty of the same corner, and the model lines are the ones `signoff` uses. One ngspice run simulates one row of one input's tables, with seven copies of the cell for every side state that sensitises the input, and runs go to a pool of `--jobs` workers (`JOBS`, default the core count), each in its own folder under `build/char/`. A cell whose run or measure fails is left out of the Liberty with its deck and log named, and the command exits 1 unless `signoff/pending` already lists it under the liberty and arcs rows. `doc/characterisation.md` gives the method's figures and times.
 
 `make extraction-report` compares every cell's delays with and without wire resistance at one table point, outside `make check`.
 

@@ -14,6 +14,8 @@ Each input's states are first screened with one copy each at the table's two ext
 
 The default timing group of an input holds, at every point, the greatest delay over its states and, apart, the greatest transition, so that setup analysis is safe. The result file names the state that gives each entry.
 
+A state whose cell_rise or cell_fall lies more than 5% under the greatest over the input's states, at either screened point or at any of the 49 points of its tables, gets a timing group of its own with that state's four tables, an exact `when` and an `sdf_cond`, written before the default group as the kit writes sg13g2_a21oi_1. Hold analysis then sees the faster states. The margin is taken from the size of the greatest, because a slow input into a light load gives us_nand4_4 a negative cell_fall (-7.2 ps through A at tt, 2.507 ns and 1 fF), where the output crosses half the swing before the input does. The groups of a cell are the union over both corners, so the two libraries carry the same groups. The Verilog model has one conditional path for each group, `if (SDF_COND) (PIN => Y)`, with the delays of that group at 18.6 ps and 23.4 fF, and the default as `ifnone`. The view writer checks every model against the groups of both libraries, condition for condition and, at tt, delay for delay, and checks that every default table is at least every group's at every point.
+
 ### 1.2 Power and capacitance
 
 Pin capacitance is the charge drawn from the input source over the whole window of an edge, divided by the swing, so that the Miller charge through the gate-drain overlap is counted. Rising and falling inputs are averaged apart over every copy of that input's runs, and their range is written beside them.
@@ -45,14 +47,16 @@ The differences over 2% are the falling outputs of us_nand4_4 through A (131.99 
 
 ## 3 Runs and time
 
-The four central cells make 248 runs at the two corners: 224 table rows (16 inputs, 7 rows, 2 corners), 16 screening runs and 8 leakage runs. Table 2 counts the tabulated side states, each of which becomes a timing group of its own where it differs from the slowest by more than 5%.
+The four central cells make 248 runs at the two corners: 224 table rows (16 inputs, 7 rows, 2 corners), 16 screening runs and 8 leakage runs. Every state is tabulated in the runs of its rows, so the timing groups of the faster states add no run. Table 2 counts the tabulated states and the groups with a `when`, which are the same at tt and ss, and the screening runs of each cell at each corner.
 
-| cell | inputs | tabulated states | copies in a row run |
-|---|---:|---:|---|
-| us_oa211oi_1 | 4 | 10 (A 3, B 1, C 1, D 5) | 7 to 35 |
-| us_o22ai_1 | 4 | 12 (3 each) | 21 |
-| us_a211oi_1 | 4 | 8 (A1 1, A2 1, B1 3, C1 3) | 7 to 21 |
-| us_nand4_4 | 4 | 4 (1 each) | 7 |
+| cell | inputs | tabulated states | groups with a when | screening runs a corner | copies in a row run |
+|---|---:|---|---|---:|---|
+| us_oa211oi_1 | 4 | 10 (A 3, B 1, C 1, D 5) | 6 (A 2, D 4) | 2 | 7 to 35 |
+| us_o22ai_1 | 4 | 12 (3 each) | 10 (A1 3, A2 3, B1 2, B2 2) | 2 | 21 |
+| us_a211oi_1 | 4 | 8 (A1 1, A2 1, B1 3, C1 3) | 4 (B1 2, C1 2) | 2 | 7 to 21 |
+| us_nand4_4 | 4 | 4 (1 each) | 0 | 2 | 7 |
+
+That is 20 groups with a `when` at each corner, 40 tables of each kind over both, beside the 32 default groups.
 
 Table 3 gives the times of the run that wrote the committed `lib/` files, `python -m usefulgatesynth characterise --cells us_oa211oi_1 us_o22ai_1 us_a211oi_1 us_nand4_4 --jobs 8` on this machine (8 cores), from the `time.json` files. The whole run took 14.7 minutes of wall time and 104 CPU-minutes.
 
@@ -63,4 +67,10 @@ Table 3 gives the times of the run that wrote the committed `lib/` files, `pytho
 | us_a211oi_1 | 294 | 572 | 267 | 686 |
 | us_nand4_4 | 261 | 853 | 289 | 870 |
 
-The first row of each input (18.6 ps) takes about half the time, because its step is 1.86 ps over a window that the slowest copy, at 300 fF, sets. On 2 cores the same 104 CPU-minutes project to about 52 minutes, against a share of 9 minutes for the central cells in a CI run that must end within 60 minutes. The stage is over its share, and `signoff/pending` lists it with its measured time (`brief:ci_budget`).
+The first row of each input (18.6 ps) takes about half the time, because its step is 1.86 ps over a window that the slowest copy, at 300 fF, sets. On 2 cores the same 104 CPU-minutes project to about 52 minutes, against a share of 9 minutes for the central cells in a CI run that must end within 60 minutes. The timing groups of the faster states change none of this, since they are written from the same runs. The stage is over its share, and `signoff/pending` lists it with its measured time (`brief:ci_budget`). A window set row by row, from a screening point at the row's own transition, would shorten the first rows.
+
+The ten catalogue cells have 152 sensitising states against the 34 of the four central cells. Scaled by the number of states, their characterisation would take about 460 CPU-minutes, some 230 minutes on 2 cores, so the next-release cells cannot join CI before the characteriser is much faster.
+
+## 4 Use of the conditional delays
+
+OpenSTA reads both libraries, writes the conditional delays to an SDF as `COND` entries beside the plain IOPATH, and reads them back. Icarus Verilog drops the `COND` entries of an SDF and keeps the plain path, so an SDF simulation there sees only the default delays. Yosys 0.69 does not read the `if` and `ifnone` paths of the models, as it does not read the kit's own models, and no step of the project reads the models with Yosys.
